@@ -1,0 +1,34 @@
+"""Charge-injection benches after the Rz trim search: trim, test and match."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dunlin import channel, measure, trim  # noqa: E402
+
+IDEAL_TEST_GAIN = 2 * 7 / 14  # 2 Ctest / Cf at code 7, both of the same unit capacitor
+
+
+def main(mode):
+    session = channel.charge_session(mode)
+    code, residues = trim.search(lambda trial: channel.residue(session, trial))
+    figures = {"code": code, "settle_error_pct": abs(residues[code])}
+    figures |= {f"residue_code{trial}_pct": value for trial, value in sorted(residues.items())}
+
+    if mode == "trim":
+        charges, steps = channel.train_steps(session, code)
+        figures["inl_pct_fs"] = measure.inl_pct_fs(charges, steps, channel.FULL_SCALE_V)
+        figures["full_scale_step_mv"] = 1e3 * steps[-1]
+    if mode in ("test", "match"):
+        gain = channel.test_step(session, code) / (0.7 - 0.3)
+        key = "gain_error_pct" if mode == "test" else "test_gain_error_pct"
+        figures[key] = 100 * abs(gain / IDEAL_TEST_GAIN - 1)
+        figures["test_gain"] = gain
+    channel.report(**figures)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("trim", "test", "match"):
+        sys.exit("usage: charge.py trim|test|match")
+    main(sys.argv[1])

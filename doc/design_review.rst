@@ -1,0 +1,87 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+A second round of cases came later from a reading of the plan and the specification. Each finding
+below was worked through against the plan's numbers before the plan or the benches were changed,
+and no limit was eased. Where a case was met again in simulation, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Frames bench at typical, code 7: the first stage's finite loop gain with R1 as its load, the
+       input pair's coupling into the floating VREF1 hold and the strays across Cf cost about 3 %
+       of the step against a 2 % limit.
+     - high
+     - The gain is centred on the designed loss g. Rp/R1 = C1/Cp = 29/14 (g = 3.6 %) and Rz scales
+       with them, so both cancellations hold. The bias is a constant-gm beta multiplier on rhigh,
+       so gm1 R1 tracks, and the holds are 2 pF.
+     - frames bench at every corner; the gain bench prints loss_pct against (Rp/R1)/Cf at the
+       corner's own Cf.
+   * - Noise and stability benches: with S1, S2 and the holds open, IN and the holds are set by
+       leakage, so .noise and .ac linearise a saturated stage.
+     - high
+     - The plan's noiseless 10 GOhm bench resistors were tried first and were too weak: pA of
+       off-switch leakage moved VZ by 79 mV in the first cut. Noiseless DC servos with a 0.01 Hz
+       low-pass now hold VZ at VREF1 and each hold at its tap. Both benches print the levels and
+       fail beyond 2 mV.
+     - operating-point check in the noise and stability benches.
+   * - Headroom bench: a constant input current makes dVZ/dt start at twice its settled value, so
+       a slope-drop figure read the zero-pole transient, below 1 mV against 450 mV.
+     - high
+     - vz_linear_mv is the span above VREF1 over which the DC gain of csa_ota with its real loads
+       stays within 3 dB of its value at VREF1, from a DC sweep.
+     - headroom bench; unit tests of the span on synthetic gain curves in both orders and on short
+       or garbled sweeps.
+   * - A detector model that adds positive charge drives VZ into its floor and reads 7 mV/fC or
+       less; the test array injected the other sign.
+     - medium
+     - Electrons arrive at IN: the detector sinks current from IN, VZ rises and OUT falls. The test
+       plates step from TESTH down to TESTL.
+     - gain bench (a rising OUT gives a negative gain, which fails its row); frames bench (a wrong
+       sign gives steps of the wrong sign).
+   * - Slow corner, code 7 after code 6: OUT recovers with Rp Cp after reset and leaves 3.8 % of the
+       previous step in the next baseline.
+     - medium
+     - During reset R1/4 and Rp/4 are switched across R1 and Rp at the VG end, which keeps the ratio
+       and the rest level and recovers five times faster.
+     - lag_pct_fs of the frames bench at every corner.
+   * - Slow corner: a long narrow de-boost pair could not hold VREF2 = 0.45 V.
+     - high
+     - VREF1 = 0.28 V and VREF2 = 0.40 V, with the wells of both input pairs on their sources.
+     - slow-corner runs of every row; crossing runs of each block before the corners are closed.
+   * - ENC at slow and 85 C: the flicker floor and the input capacitance did not fit one pair.
+     - medium
+     - 2.0 pF at IN with about 150 um2 per input device; the 2.0 pF is carried into the gain loss
+       and the reset switch.
+     - noise bench, which prints the ENC of each block's devices.
+   * - CI time: each of 26 trim or test runs searched linearly and ran eight amplitudes.
+     - medium
+     - Binary trim search on the sign of the residue (three transients and a check), INL from one
+       eight-frame transient, the mismatch rows on the short match bench, faults aimed at
+       single-analysis rows.
+     - the time of each bench in the CI log, recorded in the README.
+   * - In every reset S1 makes csa_ota a unity-gain follower, its hardest loop, which the plan sized
+       for 45 degrees while pm_csa read only the integrating state.
+     - high
+     - csa_pm_deg is the smaller of the integrating and reset margins, so pm_csa holds the reset
+       loop to 55 degrees too.
+     - stability bench, which also prints each state's margin and crossover.
+   * - A bias that stays at zero current reaches its own final value at once, so a start-up figure
+       against the final value passes a dead die.
+     - high
+     - The start-up time is taken against the working current of an operating point that must be
+       live (over 100 uA of supply current), and the run fails if the current is not within 5 %
+       of it at the end.
+     - startup bench; unit tests of the band-entry time, including a waveform that never arrives.
+   * - TESTH and TESTL had no absolute levels, and 0 and 0.4 V starve the plate drivers at slow and
+       cold.
+     - medium
+     - TESTL = 0.30 V and TESTH = 0.70 V (each within 50 mV) in the port table, used by every
+       bench. The plate inverters run from these rails.
+     - test and frames benches at every corner.

@@ -1,0 +1,115 @@
+"""Command-bench plumbing: the signoff environment, the channel deck, and the charge runs on it."""
+
+import os
+from pathlib import Path
+
+from . import measure
+from .ngspice import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+FULL_SCALE_C = 40e-15
+FULL_SCALE_V = 0.4
+
+# FRAME TIMING OF THE CHARGE RUNS
+INJECT = 3e-6  # reset ends at 1 us, so the baseline has 2 us to settle
+BASELINE = INJECT - 0.1e-6
+CHECK = INJECT + 2e-6  # the sequencer's signal sample
+FINAL = INJECT + 8e-6
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SpiceError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+def folder():
+    return Path(setting("DIR"))
+
+
+def deck(title, body, top="channel"):
+    """A deck of the channel at this run's corner: the closed channel, or the core held in one state."""
+    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return "\n".join([
+        title,
+        f".include {setting('HEADER')}",
+        f".include {setting('NETLIST')}",
+        f".include {stdcells}",
+        f".include {ROOT / 'benches' / (top + '.spice')}",
+        f".param vdd={setting('VDD')} vddd={setting('VDDD')}",
+        body,
+        ".end",
+    ])
+
+
+def charge_session(name):
+    """The channel with one 40 fC hit at INJECT (q), and an eight-frame train for INL (train)."""
+    frame = 6e-6
+    train = []
+    for index in range(8):
+        start = index * frame + INJECT
+        amplitude = f"{{train*{index}*{FULL_SCALE_C / 7:.6e}/10n}}"
+        train += [f"{start:.9e} 0", f"{start + 5e-9:.9e} {amplitude}", f"{start + 10e-9:.9e} {amplitude}", f"{start + 15e-9:.9e} 0"]
+    body = "\n".join([
+        ".param q=40f train=0",
+        f"idet det 0 pulse(0 {{q/10n}} {INJECT} 5n 5n 5n 1)",
+        "itrain det 0 pwl(0 0 " + " ".join(train) + ")",
+    ])
+    session = Session(folder() / f"{name}.log")
+    session.load(deck(f"Dunlin {name} bench", body))
+    return session
+
+
+def run(session, stop, **params):
+    for key, value in params.items():
+        session.command(f"alterparam {key}={value}")
+    session.command("reset")
+    session.command(f"tran 2n {stop}")
+    return session.vector("time"), session.vector("out")
+
+
+def residue(session, code):
+    """Signed settling residue of the 40 fC hit at CHECK, at one trim code."""
+    time, out = run(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    return measure.residue_pct(time, out, BASELINE, CHECK, FINAL)
+
+
+def hit(session, code):
+    """Step of the 40 fC hit at CHECK and settled, in volts, at one trim code."""
+    time, out = run(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    base = measure.at(time, out, BASELINE)
+    return base - measure.at(time, out, CHECK), base - measure.at(time, out, FINAL)
+
+
+def train_steps(session, code):
+    """The eight steps of the INL train (0 to 40 fC in sevenths), read at each frame's CHECK."""
+    frame = 6e-6
+    time, out = run(session, 8 * frame, code=code, q=0, train=1, plates=0, frame="6u")
+    samples = [moment + index * frame for index in range(8) for moment in (BASELINE, CHECK)]
+    charges = [index * FULL_SCALE_C / 7 for index in range(8)]
+    return charges, measure.sampled_steps(time, out, samples)
+
+
+def test_step(session, code, plates=7):
+    """Step for the test charge of a plate code, stepped at INJECT, read at CHECK, in volts."""
+    time, out = run(session, CHECK + 0.2e-6, code=code, q=0, train=0, plates=plates, tplate=f"{INJECT}", frame="100u")
+    return measure.at(time, out, BASELINE) - measure.at(time, out, CHECK)
+
+
+def check_operating_point(session, limit=2e-3):
+    """Levels of the held state, which must be the state just after reset (VZ at VREF1, holds at their taps)."""
+    session.command("op")
+    level = {node: session.value(f"v({node})") for node in ("in", "vz", "vref1", "vref2", "vref1t", "vref2t", "out")}
+    offsets = {"vz_from_vref1": level["vz"] - level["vref1"], "vref1_from_tap": level["vref1"] - level["vref1t"],
+               "vref2_from_tap": level["vref2"] - level["vref2t"]}
+    report(**{f"op_{node}_v": value for node, value in level.items()}, **{f"op_{name}_mv": 1e3 * value for name, value in offsets.items()})
+    wrong = [name for name, value in offsets.items() if abs(value) > limit]
+    if wrong:
+        raise SpiceError(f"the operating point is not the state after reset: {', '.join(wrong)} beyond {limit * 1e3:g} mV")
+    return level
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,185 @@
+"""Figures that the benches compute from simulated waveforms and sweeps."""
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _vectors(*arrays, least=2):
+    out = [np.asarray(array, dtype=complex if np.iscomplexobj(array) else float) for array in arrays]
+    if len({len(array) for array in out}) != 1:
+        raise MeasureError("vectors of unequal length")
+    if len(out[0]) < least:
+        raise MeasureError(f"need at least {least} points, got {len(out[0])}")
+    if any(not np.all(np.isfinite(array)) for array in out):
+        raise MeasureError("a vector holds nan or inf")
+    return out
+
+
+def at(time, values, when):
+    """The waveform's value at a time, by linear interpolation inside the record."""
+    time, values = _vectors(time, values)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(when, time, values))
+
+
+# LOOP GAIN
+
+def tian_loop_gain(v_driver, v_load, i_driver, i_injected=1.0):
+    """Loop gain from the two runs of a series voltage and shunt current probe.
+
+    v_driver, v_load: node voltages on either side of the voltage probe in the voltage run.
+    i_driver: current from the driver side into the load side in the current run, with i_injected
+    added at the load side. T = (Tv Ti - 1) / (Tv + Ti + 2), Middlebrook's general feedback theorem.
+    """
+    v_driver, v_load, i_driver = _vectors(np.asarray(v_driver, complex), np.asarray(v_load, complex), np.asarray(i_driver, complex), least=1)
+    if np.any(v_load == 0):
+        raise MeasureError("the load side of the voltage probe reads zero")
+    tv = -v_driver / v_load
+    i_load = i_driver + i_injected
+    # Ti = -i_driver / i_load, written without the division so that a stiff driver (i_load = 0) gives Tv
+    numerator = -tv * i_driver - i_load
+    denominator = tv * i_load - i_driver + 2 * i_load
+    if np.any(denominator == 0):
+        raise MeasureError("the probe readings are degenerate")
+    return numerator / denominator
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover frequency of a loop gain given from low to high frequency.
+
+    The first downward crossing of unity counts. The phase is unwrapped from the lowest frequency,
+    where a negative-feedback loop gain must be positive real.
+    """
+    frequency, gain = _vectors(frequency, np.asarray(gain, complex))
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not rising")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so the loop never closes")
+    if abs(np.angle(gain[0], deg=True)) > 45:
+        raise MeasureError(f"the loop gain starts at {np.angle(gain[0], deg=True):.0f} degrees, so the feedback is not negative")
+    below = np.nonzero(magnitude <= 1)[0]
+    if not len(below):
+        raise MeasureError("the loop gain stays above unity over the sweep")
+    k = below[0]
+    log_f = np.log10(frequency[k - 1:k + 1])
+    log_m = np.log10(magnitude[k - 1:k + 1])
+    crossover = 10 ** np.interp(0.0, log_m[::-1], log_f[::-1])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase_at = np.interp(np.log10(crossover), np.log10(frequency), phase)
+    return 180.0 + phase_at, float(crossover)
+
+
+# CHARGE RESPONSE
+
+def settle_error_pct(time, out, baseline_time, check_time, final_time):
+    """Distance of the output from its final value at check_time, in percent of the step."""
+    base = at(time, out, baseline_time)
+    final = at(time, out, final_time)
+    step = final - base
+    if step == 0:
+        raise MeasureError("the output did not move")
+    return 100.0 * abs(at(time, out, check_time) - final) / abs(step)
+
+
+def residue_pct(time, out, baseline_time, check_time, final_time):
+    """Signed distance from the final value at check_time, in percent of the step (positive: not yet there)."""
+    base = at(time, out, baseline_time)
+    final = at(time, out, final_time)
+    step = final - base
+    if step == 0:
+        raise MeasureError("the output did not move")
+    return 100.0 * (final - at(time, out, check_time)) / step
+
+
+def inl_pct_fs(charges, steps, full_scale):
+    """Largest distance of the steps from their least-squares line, in percent of full scale."""
+    charges, steps = _vectors(charges, steps, least=3)
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    slope, offset = np.polyfit(charges, steps, 1)
+    if slope == 0:
+        raise MeasureError("the steps do not depend on the charge")
+    return float(100.0 * np.max(np.abs(steps - (slope * charges + offset))) / full_scale)
+
+
+def enc_electrons(noise_rms, gain_v_per_c):
+    """Equivalent noise charge: output noise referred through the charge gain, in electrons."""
+    if not noise_rms > 0 or not np.isfinite(noise_rms):
+        raise MeasureError(f"output noise {noise_rms!r} is not a positive number")
+    if not gain_v_per_c > 0 or not np.isfinite(gain_v_per_c):
+        raise MeasureError(f"gain {gain_v_per_c!r} is not a positive number")
+    return noise_rms / gain_v_per_c / ELECTRON
+
+
+# SWING
+
+def linear_span(level, gain, reference, drop_db=3.0):
+    """Span above reference over which |gain| stays within drop_db of its value at reference.
+
+    level and gain come from a DC sweep (output level and small-signal gain there), in any order.
+    The span ends at the first level above reference where the gain falls out of the window.
+    """
+    level, gain = _vectors(level, gain, least=3)
+    order = np.argsort(level)
+    level, gain = level[order], np.abs(gain[order])
+    if not level[0] <= reference <= level[-1]:
+        raise MeasureError(f"the reference {reference:g} lies outside the sweep ({level[0]:g} to {level[-1]:g})")
+    floor = np.interp(reference, level, gain) * 10 ** (-drop_db / 20)
+    above = level >= reference
+    out = np.nonzero(above & (gain < floor))[0]
+    if not len(out):
+        raise MeasureError("the gain never leaves the window, so the sweep is too short to give the span")
+    k = out[0]
+    edge = np.interp(floor, [gain[k], gain[k - 1]], [level[k], level[k - 1]])
+    return float(max(edge - reference, 0.0))
+
+
+# SAMPLED STEPS
+
+def strobe_times(time, strobe, threshold):
+    """Times at which a strobe crosses threshold upwards."""
+    time, strobe = _vectors(time, strobe)
+    high = strobe > threshold
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    return [float(np.interp(threshold, strobe[k:k + 2], time[k:k + 2])) for k in rising]
+
+
+def sampled_steps(time, out, sample_times, delay=0.0):
+    """Steps read by pairs of samples (baseline, then signal): baseline minus signal, since OUT falls."""
+    if len(sample_times) % 2:
+        raise MeasureError(f"{len(sample_times)} samples do not pair into baseline and signal")
+    values = [at(time, out, moment + delay) for moment in sample_times]
+    return [values[k] - values[k + 1] for k in range(0, len(values), 2)]
+
+
+def worst_error_pct_fs(steps, ideal, full_scale):
+    """Largest distance of a step from its ideal value, in percent of full scale."""
+    steps, ideal = _vectors(steps, ideal, least=1)
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    return float(100.0 * np.max(np.abs(steps - ideal)) / full_scale)
+
+
+def last_entry(time, values, target, tolerance):
+    """Time after which the waveform stays within tolerance (a fraction) of target; it must end inside."""
+    time, values = _vectors(time, values)
+    if not target > 0:
+        raise MeasureError(f"target {target!r} is not positive")
+    outside = np.abs(values - target) > tolerance * target
+    if outside[-1]:
+        raise MeasureError(f"the waveform ends at {values[-1]:.4g}, outside {tolerance:.0%} of {target:.4g}")
+    if not outside.any():
+        return float(time[0])
+    k = np.nonzero(outside)[0][-1]
+    edge = target * (1 + tolerance * np.sign(values[k] - target))
+    fraction = (edge - values[k]) / (values[k + 1] - values[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))

@@ -1,0 +1,195 @@
+import numpy as np
+import pytest
+
+from dunlin import measure
+from dunlin.measure import MeasureError
+
+
+def two_pole(frequency, a0=1e3, p1=1e4, p2=1e7):
+    s = 2j * np.pi * frequency
+    return a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+# LOOP GAIN
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(2, 9, 2000)
+    margin, crossover = measure.phase_margin(frequency, two_pole(frequency))
+    # crossover found on a fine grid
+    f = np.logspace(5, 8, 200001)
+    exact = f[np.argmin(np.abs(np.abs(two_pole(f)) - 1))]
+    expected = 180 - np.degrees(np.arctan(exact / 1e4) + np.arctan(exact / 1e7))
+    assert crossover == pytest.approx(exact, rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 50 < margin < 55
+
+
+def test_phase_margin_tells_a_third_pole():
+    frequency = np.logspace(2, 9, 2000)
+    gain = two_pole(frequency) / (1 + 2j * np.pi * frequency / (2 * np.pi * 3e6))
+    margin, _ = measure.phase_margin(frequency, gain)
+    assert margin < 40
+
+
+def test_phase_margin_refuses_positive_feedback_and_open_loop():
+    frequency = np.logspace(2, 9, 200)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -two_pole(frequency))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, a0=0.5))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[::-1], two_pole(frequency))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, np.full(200, np.nan))
+
+
+def test_tian_probe_recovers_loaded_loop_gain():
+    frequency = np.logspace(3, 8, 50)
+    s = 2j * np.pi * frequency
+    k = 1e3 / (1 + s / (2 * np.pi * 1e4))  # driver's open-circuit gain
+    zo = 5e3 / (1 + s * 5e3 * 1e-12)  # driver's output impedance
+    zi = 2e4 + 1 / (s * 1e-12)  # load
+    # Voltage run: v_load = v_driver + 1, v_driver = -k v_load - zo v_load / zi
+    v_load = 1 / (1 + k + zo / zi)
+    v_driver = v_load - 1
+    # Current run: node voltage v, driver current (-k v - v) / zo, load current v / zi = driver + 1
+    v = 1 / (1 / zi + (k + 1) / zo)
+    i_driver = (-k * v - v) / zo
+    loop = measure.tian_loop_gain(v_driver, v_load, i_driver)
+    assert np.allclose(loop, k * zi / (zi + zo), rtol=1e-9)
+
+
+# CHARGE RESPONSE
+
+def test_settle_error_and_residue_sign():
+    time = np.linspace(0, 10e-6, 10001)
+    step = np.where(time > 3e-6, -0.4, 0.0)
+    tail = np.where(time > 3e-6, 0.02 * np.exp(-(time - 3e-6) / 0.5e-6), 0.0)
+    out = 0.64 + step + tail
+    error = measure.settle_error_pct(time, out, 2.9e-6, 5e-6, 9.9e-6)
+    assert error == pytest.approx(100 * 0.02 * np.exp(-4) / 0.4, rel=1e-3)
+    # The output lies above its final value while falling, so it is not yet there: positive residue
+    assert measure.residue_pct(time, out, 2.9e-6, 5e-6, 9.9e-6) > 0
+    assert measure.residue_pct(time, 0.64 + step - tail, 2.9e-6, 5e-6, 9.9e-6) < 0
+
+
+def test_settle_refuses_flat_output_and_short_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settle_error_pct(time, np.zeros(101), 1e-6, 5e-6, 9e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_error_pct(time, time, 1e-6, 5e-6, 12e-6)
+
+
+def test_inl_of_a_bowed_transfer():
+    charges = np.linspace(0, 40e-15, 8)
+    steps = 1e13 * charges + 4e-3 * np.sin(np.pi * charges / 40e-15)
+    inl = measure.inl_pct_fs(charges, steps, 0.4)
+    line = np.polyfit(charges, steps, 1)
+    assert inl == pytest.approx(100 * np.max(np.abs(steps - np.polyval(line, charges))) / 0.4)
+    assert 0.3 < inl < 0.7
+    assert measure.inl_pct_fs(charges, 1e13 * charges, 0.4) < 1e-9
+
+
+def test_inl_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.inl_pct_fs([0, 1e-15], [0, 1e-2], 0.4)
+    with pytest.raises(MeasureError):
+        measure.inl_pct_fs([0, 1, 2], [0, 1], 0.4)
+    with pytest.raises(MeasureError):
+        measure.inl_pct_fs([0, 1, 2], [0, np.nan, 2], 0.4)
+
+
+def test_enc_of_known_noise():
+    # 1 mV rms at 10 mV/fC is 0.1 fC, which is 624.15 electrons
+    assert measure.enc_electrons(1e-3, 10e-3 / 1e-15) == pytest.approx(624.15, rel=1e-4)
+    with pytest.raises(MeasureError):
+        measure.enc_electrons(-1e-3, 1e13)
+    with pytest.raises(MeasureError):
+        measure.enc_electrons(1e-3, 0)
+    with pytest.raises(MeasureError):
+        measure.enc_electrons(float("nan"), 1e13)
+
+
+# SWING
+
+def test_linear_span_in_both_orders():
+    level = np.linspace(0.2, 1.0, 801)
+    gain = 1000 / (1 + np.exp((level - 0.8) / 0.02))
+    span = measure.linear_span(level, gain, 0.28)
+    # 3 dB down where 1 + exp(x) = 1.4125 (1 + exp(-26)), x = ln(0.4125)
+    expected = 0.8 + 0.02 * np.log(10 ** (3 / 20) * (1 + np.exp(-26)) - 1) - 0.28
+    assert span == pytest.approx(expected, abs=1e-3)
+    assert measure.linear_span(level[::-1], gain[::-1], 0.28) == pytest.approx(span, abs=1e-9)
+
+
+def test_linear_span_uses_first_drop_above_reference():
+    level = np.linspace(0.0, 1.0, 1001)
+    gain = np.where((level > 0.5) & (level < 0.55), 100.0, 1000.0)
+    gain = np.where(level > 0.9, 10.0, gain)
+    assert measure.linear_span(level, gain, 0.3) == pytest.approx(0.2, abs=2e-3)
+
+
+def test_linear_span_refuses_short_sweep():
+    level = np.linspace(0.2, 0.5, 31)
+    with pytest.raises(MeasureError):
+        measure.linear_span(level, np.full(31, 1000.0), 0.28)
+    with pytest.raises(MeasureError):
+        measure.linear_span(level, np.full(31, 1000.0), 0.1)
+
+
+# SAMPLED STEPS
+
+def test_strobes_and_steps():
+    time = np.linspace(0, 20e-6, 20001)
+    strobe = np.zeros_like(time)
+    for start in (2.5e-6, 5e-6, 12.5e-6, 15e-6):
+        strobe[(time >= start) & (time < start + 100e-9)] = 1.2
+    out = 0.64 - np.where((time > 3e-6) & (time < 10e-6), 0.1, 0.0) - np.where(time > 13e-6, 0.3, 0.0)
+    times = measure.strobe_times(time, strobe, 0.6)
+    assert times == pytest.approx([2.5e-6, 5e-6, 12.5e-6, 15e-6], abs=2e-9)
+    steps = measure.sampled_steps(time, out, times, delay=50e-9)
+    assert steps == pytest.approx([0.1, 0.3], abs=1e-9)
+    assert measure.worst_error_pct_fs(steps, [0.1, 0.29], 0.4) == pytest.approx(2.5)
+    assert measure.worst_error_pct_fs([0.29, 0.1], [0.3, 0.1], 0.4) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.sampled_steps(time, out, times[:3])
+
+
+def test_tian_probe_with_stiff_driver_gives_voltage_ratio():
+    tv = np.array([100.0 + 0j, 10.0 - 5j])
+    v_load = np.array([1.0, 0.5 + 0.5j])
+    v_driver = -tv * v_load
+    loop = measure.tian_loop_gain(v_driver, v_load, np.array([-1.0 + 0j, -1.0 + 0j]))
+    assert np.allclose(loop, tv)
+
+
+def test_tian_probe_refuses_dead_probe():
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain([1.0], [0.0], [0.5])
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain([1.0, 2.0], [1.0], [0.5])
+
+
+def test_last_entry_from_below_and_above():
+    time = np.linspace(0, 30e-6, 3001)
+    rising = 300 * (1 - np.exp(-time / 2e-6))
+    # 5 % band entered where exp(-t/tau) = 0.05
+    assert measure.last_entry(time, rising, 300, 0.05) == pytest.approx(2e-6 * np.log(20), rel=1e-3)
+    falling = 300 * (1 + np.exp(-time / 2e-6))
+    assert measure.last_entry(time, falling, 300, 0.05) == pytest.approx(2e-6 * np.log(20), rel=1e-3)
+
+
+def test_last_entry_counts_a_late_excursion():
+    time = np.linspace(0, 30e-6, 3001)
+    current = np.full_like(time, 300.0)
+    current[(time > 10e-6) & (time < 12e-6)] = 200.0
+    assert measure.last_entry(time, current, 300, 0.05) == pytest.approx(12e-6, abs=2e-8)
+
+
+def test_last_entry_fails_when_never_there():
+    time = np.linspace(0, 30e-6, 301)
+    with pytest.raises(MeasureError):
+        measure.last_entry(time, np.full_like(time, 1e-3), 300, 0.05)
+    with pytest.raises(MeasureError):
+        measure.last_entry(time, np.full_like(time, 300.0), 0, 0.05)
