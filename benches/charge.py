@@ -15,6 +15,8 @@ def main(mode):
     code, residues = trim.search(lambda trial: channel.residue(session, trial))
     figures = {"code": code, "settle_error_pct": abs(residues[code])}
     figures |= {f"residue_code{trial}_pct": value for trial, value in sorted(residues.items())}
+    idle_time, idle_out = channel.quiet(session)
+    figures["idle_drift_mv_per_us"] = 1e-3 * (idle_out[-1] - measure.at(idle_time, idle_out, channel.BASELINE)) / (idle_time[-1] - channel.BASELINE)
 
     if mode == "trim":
         charges, steps = channel.train_steps(session, code)

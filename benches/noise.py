@@ -9,7 +9,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import channel, measure, trim  # noqa: E402
 
-BLOCKS = {"xcsa": "csa", "xzp": "zp", "xdeb": "deboost", "xrst": "reset", "xbias": "bias", "xtest": "test"}
+BLOCKS = ("xcsa", "xzp", "xdeb", "xrst", "xbias", "xtest")
+
+
+def integrated_noise(session):
+    """Each noise source's integrated output noise (V rms) from the noise2 plot, written as ASCII raw."""
+    path = channel.folder() / "noise_integrated.raw"
+    session.command("set filetype=ascii")
+    session.command(f"write {path}")
+    head, _, values = path.read_text().partition("\nValues:\n")
+    names = [re.sub(r"^[vi]\((.*)\)$", r"\1", line.split("\t")[2]) for line in head.partition("\nVariables:\n")[2].strip("\n").splitlines()]
+    numbers = [float(word) for word in values.split()[1:]]
+    if not names or len(numbers) != len(names):
+        raise measure.MeasureError(f"{path} holds {len(names)} names and {len(numbers)} values")
+    return dict(zip(names, numbers))
 
 
 def main():
@@ -18,21 +31,26 @@ def main():
     step, _ = channel.hit(session, code)
     gain = step / channel.FULL_SCALE_C
 
-    # Integrating state, held by the scaffolding; the detector's source carries the AC stimulus
+    # Integrating state, held by the scaffolding; the detector's source carries the AC stimulus.
+    # The large summary interval makes ngspice keep each source's integrated noise without printing it.
     session.load(channel.deck("Dunlin noise", f".param rst=0 code={code}\nidet det 0 dc 0 ac 1", top="core"))
     channel.check_operating_point(session)
-    session.command("noise v(out) idet dec 20 1k 10meg")
+    session.command("noise v(out) idet dec 20 1k 10meg 100000")
     total = session.value("onoise_total")
 
-    # Contributions by block, added in power
-    groups = defaultdict(float)
-    for line in session.command("display"):
-        name = re.match(r"\s*(onoise_\S+)\s*:", line)
-        if name and name[1] != "onoise_total":
-            owner = next((label for prefix, label in BLOCKS.items() if f".{prefix}." in name[1] or name[1].startswith(f"onoise_{prefix}")), None)
-            groups[owner or "bench"] += session.value(name[1]) ** 2
+    # Each device's total, added in power by block
+    sources = integrated_noise(session)
+    # A device's total has no other name as its prefix; its parts (flicker, channel, gate) do
+    named = {name[len("onoise_total_"):]: value for name, value in sources.items() if re.match(r"onoise_total_\w\.", name)}
+    devices = {name: value for name, value in named.items() if not any(name.startswith(other + "_") for other in named)}
+    blocks = defaultdict(float)
+    for device, value in devices.items():
+        owner = next((block for block in BLOCKS if f".xdut.{block}." in f".{device[2:]}"), "bench")
+        blocks[owner] += value ** 2
     figures = {"code": code, "gain_mv_per_fc": gain * 1e-12, "onoise_uv": total * 1e6, "enc_e": measure.enc_electrons(total, gain)}
-    figures |= {f"enc_{label}_e": measure.enc_electrons(value ** 0.5, gain) for label, value in sorted(groups.items()) if value > 0}
+    figures |= {f"enc_{block[1:] if block != 'bench' else block}_e": measure.enc_electrons(value ** 0.5, gain) for block, value in sorted(blocks.items()) if value > 0}
+    for device, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+        figures["enc_" + re.sub(r"\W", "_", device.split(".", 2)[-1]) + "_e"] = measure.enc_electrons(value, gain)
     channel.report(**figures)
 
 

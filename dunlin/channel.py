@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .ngspice import Session, SpiceError
 
@@ -69,15 +71,36 @@ def run(session, stop, **params):
     return session.vector("time"), session.vector("out")
 
 
+def quiet(session):
+    """OUT with no charge at trim code 4, once per session.
+
+    Gate current of the input pairs (tens to hundreds of pA) ramps the idle output by about
+    0.35 mV/us at typical. The charge runs subtract this run, so their residue is that of the
+    charge response alone; the trim code moves no idle current through Rz.
+    """
+    if not hasattr(session, "quiet"):
+        session.quiet = run(session, FINAL, code=4, q=0, train=0, plates=0, frame="100u")
+    return session.quiet
+
+
+def response(session, stop, **params):
+    """OUT of a charge run less the idle OUT, on the charge run's time points."""
+    idle_time, idle_out = quiet(session)
+    time, out = run(session, stop, **params)
+    if time[-1] > idle_time[-1]:
+        raise SpiceError(f"the idle run ends at {idle_time[-1]:g} s, before the charge run")
+    return time, out - np.interp(time, idle_time, idle_out)
+
+
 def residue(session, code):
     """Signed settling residue of the 40 fC hit at CHECK, at one trim code."""
-    time, out = run(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
     return measure.residue_pct(time, out, BASELINE, CHECK, FINAL)
 
 
 def hit(session, code):
     """Step of the 40 fC hit at CHECK and settled, in volts, at one trim code."""
-    time, out = run(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
     base = measure.at(time, out, BASELINE)
     return base - measure.at(time, out, CHECK), base - measure.at(time, out, FINAL)
 
@@ -93,7 +116,7 @@ def train_steps(session, code):
 
 def test_step(session, code, plates=7):
     """Step for the test charge of a plate code, stepped at INJECT, read at CHECK, in volts."""
-    time, out = run(session, CHECK + 0.2e-6, code=code, q=0, train=0, plates=plates, tplate=f"{INJECT}", frame="100u")
+    time, out = response(session, CHECK + 0.2e-6, code=code, q=0, train=0, plates=plates, tplate=f"{INJECT}", frame="100u")
     return measure.at(time, out, BASELINE) - measure.at(time, out, CHECK)
 
 
