@@ -13,114 +13,116 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=VREF1T}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VREF2T}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {core mirror} 40 50 0 0 0.2 0.2 {}
+T {core mirror, I0 = 2.5 uA} -40 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=VCN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MP2 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {core mirror} 380 50 0 0 0.2 0.2 {}
+T {core mirror} 300 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 30 0 1 {name=l5 lab=GP}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MC0 w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode bias, stacks on MN1} 720 50 0 0 0.2 0.2 {}
+T {stacked on MN1, sets the cascode gates} 640 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=VCN}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=VCN}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=GN}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MN1 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak inversion} 1060 50 0 0 0.2 0.2 {}
+T {weak inversion, gm R constant} 980 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=GN}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=MN2 w=160u l=0.5u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {K = 4} 1400 50 0 0 0.2 0.2 {}
+T {K = 4; its DIBL trims the taps over corners} 1320 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 lab=GP}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=GN}
 C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=NS}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RS w=1u l=14.6u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
-T {I0 R = n UT ln 4} 1740 50 0 0 0.2 0.2 {}
+T {22 kOhm, I0 R = n UT ln 4} 1660 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -30 0 1 {name=l21 lab=NS}
 C {lab_pin.sym} 1700 30 0 1 {name=l22 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MS1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {releases X once the string is up} 40 310 0 0 0.2 0.2 {}
+T {releases X once the string is up} -40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=X}
 C {lab_pin.sym} -20 260 0 0 {name=l24 lab=VREF2T}
 C {lab_pin.sym} 20 290 0 1 {name=l25 lab=VSSA}
 C {lab_pin.sym} 20 260 0 1 {name=l26 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 260 0 0 {name=MS2 w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {off, its leakage holds X high without current} 380 310 0 0 0.2 0.2 {}
+T {off; leakage holds X high while the core is off} 300 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 290 0 1 {name=l27 lab=X}
 C {lab_pin.sym} 320 260 0 0 {name=l28 lab=VDDA}
 C {lab_pin.sym} 360 230 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 360 260 0 1 {name=l30 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up injector} 720 310 0 0 0.2 0.2 {}
+T {start-up injector} 640 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 230 0 1 {name=l31 lab=GP}
 C {lab_pin.sym} 660 260 0 0 {name=l32 lab=X}
 C {lab_pin.sym} 700 290 0 1 {name=l33 lab=GN}
 C {lab_pin.sym} 700 260 0 1 {name=l34 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 1020 260 0 0 {name=CS1 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-T {lifts X with the supply ramp} 1060 310 0 0 0.2 0.2 {}
+T {couples X up during the supply ramp} 980 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 230 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 1020 290 0 1 {name=l36 lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 260 0 0 {name=MP3 w=10u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {string feed, 5 I0} 1400 310 0 0 0.2 0.2 {}
+T {string feed, 5 I0} 1320 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 290 0 1 {name=l37 lab=VREF2T}
 C {lab_pin.sym} 1340 260 0 0 {name=l38 lab=GP}
 C {lab_pin.sym} 1380 230 0 1 {name=l39 lab=VDDA}
 C {lab_pin.sym} 1380 260 0 1 {name=l40 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=MCL w=6.97u l=0.485u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp, its Vsg slope cancels the PTAT slope} 1740 310 0 0 0.2 0.2 {}
+T {clamp; its Vsg slope cancels the PTAT slope of the feed} 1660 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 290 0 1 {name=l41 lab=VSSA}
 C {lab_pin.sym} 1680 260 0 0 {name=l42 lab=VSSA}
 C {lab_pin.sym} 1720 230 0 1 {name=l43 lab=VREF2T}
 C {lab_pin.sym} 1720 260 0 1 {name=l44 lab=VREF2T}
 C {sg13g2_pr/rhigh.sym} 0 520 0 0 {name=RB w=0.5u l=3.98u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {string 44 kOhm, VREF1T at 0.70} -40 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 490 0 1 {name=l45 lab=VREF2T}
 C {lab_pin.sym} 0 550 0 1 {name=l46 lab=VREF1T}
 C {sg13g2_pr/rhigh.sym} 340 520 0 0 {name=RC w=0.5u l=4.32u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
 C {lab_pin.sym} 340 490 0 1 {name=l47 lab=VREF1T}
 C {lab_pin.sym} 340 550 0 1 {name=l48 lab=VL}
 C {sg13g2_pr/rhigh.sym} 680 520 0 0 {name=RD w=0.5u l=5.0u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {VL at 0.375} 640 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 490 0 1 {name=l49 lab=VL}
 C {lab_pin.sym} 680 550 0 1 {name=l50 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 520 0 0 {name=MO1 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 x MN1} 1060 570 0 0 0.2 0.2 {}
+T {2 x MN1, 5 uA} 980 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 490 0 1 {name=l51 lab=SK1}
 C {lab_pin.sym} 1000 520 0 0 {name=l52 lab=GN}
 C {lab_pin.sym} 1040 550 0 1 {name=l53 lab=VSSA}
 C {lab_pin.sym} 1040 520 0 1 {name=l54 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MC1 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode} 1400 570 0 0 0.2 0.2 {}
+T {cascode, sink Vds follows MN1 Vds} 1320 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 490 0 1 {name=l55 lab=IB_CSA}
 C {lab_pin.sym} 1340 520 0 0 {name=l56 lab=VCN}
 C {lab_pin.sym} 1380 550 0 1 {name=l57 lab=SK1}
 C {lab_pin.sym} 1380 520 0 1 {name=l58 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MO2 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 x MN1} 1740 570 0 0 0.2 0.2 {}
+T {2 x MN1, 5 uA} 1660 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 490 0 1 {name=l59 lab=SK2}
 C {lab_pin.sym} 1680 520 0 0 {name=l60 lab=GN}
 C {lab_pin.sym} 1720 550 0 1 {name=l61 lab=VSSA}
 C {lab_pin.sym} 1720 520 0 1 {name=l62 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MC2 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode} 40 830 0 0 0.2 0.2 {}
+T {cascode, sink Vds follows MN1 Vds} -40 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 1 {name=l63 lab=IB_DEB}
 C {lab_pin.sym} -20 780 0 0 {name=l64 lab=VCN}
 C {lab_pin.sym} 20 810 0 1 {name=l65 lab=SK2}
 C {lab_pin.sym} 20 780 0 1 {name=l66 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 780 0 0 {name=MO3 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 x MN1} 380 830 0 0 0.2 0.2 {}
+T {2 x MN1, 5 uA} 300 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 750 0 1 {name=l67 lab=SK3}
 C {lab_pin.sym} 320 780 0 0 {name=l68 lab=GN}
 C {lab_pin.sym} 360 810 0 1 {name=l69 lab=VSSA}
 C {lab_pin.sym} 360 780 0 1 {name=l70 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 780 0 0 {name=MC3 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode} 720 830 0 0 0.2 0.2 {}
+T {cascode, sink Vds follows MN1 Vds} 640 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 750 0 1 {name=l71 lab=IB_RST}
 C {lab_pin.sym} 660 780 0 0 {name=l72 lab=VCN}
 C {lab_pin.sym} 700 810 0 1 {name=l73 lab=SK3}

@@ -10,71 +10,71 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=INP}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=IBIAS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB w=8u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias diode, 2 units of 4/1} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB w=7u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias diode, 2 units of 3.5/0.5} -40 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=M5 w=32u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail 20 uA, 8 units} 380 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 30 0 1 {name=l5 lab=CS}
-C {lab_pin.sym} 320 0 0 0 {name=l6 lab=NB}
-C {lab_pin.sym} 360 -30 0 1 {name=l7 lab=VDDA}
-C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M7 w=96u l=0.5u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output source 60 uA, 24 units} 720 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 30 0 1 {name=l9 lab=OUT}
-C {lab_pin.sym} 660 0 0 0 {name=l10 lab=NB}
-C {lab_pin.sym} 700 -30 0 1 {name=l11 lab=VDDA}
-C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M1 w=120u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, well on source} 1060 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1040 30 0 1 {name=l13 lab=D1}
-C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=INN}
-C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=CS}
-C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=CS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=M2 w=120u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, well on source} 1400 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1380 30 0 1 {name=l17 lab=X1}
-C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=INP}
-C {lab_pin.sym} 1380 -30 0 1 {name=l19 lab=CS}
-C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=CS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M3 w=96u l=8u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load} 1740 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=D1}
-C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=D1}
-C {lab_pin.sym} 1720 30 0 1 {name=l23 lab=VSSA}
-C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 w=96u l=8u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load} 40 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=X1}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=D1}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=VSSA}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=M6 w=640u l=8u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage} 380 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 230 0 1 {name=l29 lab=OUT}
-C {lab_pin.sym} 320 260 0 0 {name=l30 lab=X1}
-C {lab_pin.sym} 360 290 0 1 {name=l31 lab=VSSA}
-C {lab_pin.sym} 360 260 0 1 {name=l32 lab=VSSA}
-C {sg13g2_pr/rhigh.sym} 680 260 0 0 {name=RF w=0.5u l=308.75u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
-T {bias noise filter, 1 MOhm} 720 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 680 230 0 1 {name=l33 lab=IBIAS}
-C {lab_pin.sym} 680 290 0 1 {name=l34 lab=NB}
-C {sg13g2_pr/cap_cmim.sym} 1020 260 0 0 {name=CF w=44.67u l=44.67u m=1 model=cap_cmim spiceprefix=X}
-T {3 pF, corner near 50 kHz} 1060 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 230 0 1 {name=l35 lab=NB}
-C {lab_pin.sym} 1020 290 0 1 {name=l36 lab=VDDA}
-C {sg13g2_pr/rhigh.sym} 1360 260 0 0 {name=RZ w=1u l=1u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
-T {nulling resistor} 1400 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 340 0 0 0 {name=RF w=0.5u l=308.75u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {1 MOhm, filters bias noise} 300 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=IBIAS}
+C {lab_pin.sym} 340 30 0 1 {name=l6 lab=NB}
+C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CF w=44.67u l=44.67u m=1 model=cap_cmim spiceprefix=X}
+T {3 pF, corner near 50 kHz} 640 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 -30 0 1 {name=l7 lab=NB}
+C {lab_pin.sym} 680 30 0 1 {name=l8 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=28u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 20 uA, 8 units} 980 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 30 0 1 {name=l9 lab=CS}
+C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NB}
+C {lab_pin.sym} 1040 -30 0 1 {name=l11 lab=VDDA}
+C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=M7 w=84u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {60 uA, 24 units; short L offsets M6 gds slope} 1320 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 30 0 1 {name=l13 lab=OUT}
+C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=NB}
+C {lab_pin.sym} 1380 -30 0 1 {name=l15 lab=VDDA}
+C {lab_pin.sym} 1380 0 0 1 {name=l16 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M1 w=120u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {60 um2 for 1/f, well on CS} 1660 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 30 0 1 {name=l17 lab=D1}
+C {lab_pin.sym} 1680 0 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 1720 -30 0 1 {name=l19 lab=CS}
+C {lab_pin.sym} 1720 0 0 1 {name=l20 lab=CS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M2 w=120u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {60 um2 for 1/f, well on CS} -40 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 290 0 1 {name=l21 lab=X1}
+C {lab_pin.sym} -20 260 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 20 230 0 1 {name=l23 lab=CS}
+C {lab_pin.sym} 20 260 0 1 {name=l24 lab=CS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=M3 w=64u l=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, Vgs near M6 Vgs} 300 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 230 0 1 {name=l25 lab=D1}
+C {lab_pin.sym} 320 260 0 0 {name=l26 lab=D1}
+C {lab_pin.sym} 360 290 0 1 {name=l27 lab=VSSA}
+C {lab_pin.sym} 360 260 0 1 {name=l28 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=M4 w=64u l=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, Vgs near M6 Vgs} 640 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 230 0 1 {name=l29 lab=X1}
+C {lab_pin.sym} 660 260 0 0 {name=l30 lab=D1}
+C {lab_pin.sym} 700 290 0 1 {name=l31 lab=VSSA}
+C {lab_pin.sym} 700 260 0 1 {name=l32 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=M6 w=640u l=8u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion to 0.17 V; long L keeps gain within 3 dB} 980 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 230 0 1 {name=l33 lab=OUT}
+C {lab_pin.sym} 1000 260 0 0 {name=l34 lab=X1}
+C {lab_pin.sym} 1040 290 0 1 {name=l35 lab=VSSA}
+C {lab_pin.sym} 1040 260 0 1 {name=l36 lab=VSSA}
+C {sg13g2_pr/rhigh.sym} 1360 260 0 0 {name=RZ w=1u l=1.5u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {2.4 kOhm, LHP zero above crossover} 1320 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1360 230 0 1 {name=l37 lab=X1}
 C {lab_pin.sym} 1360 290 0 1 {name=l38 lab=NZ}
 C {sg13g2_pr/cap_cmim.sym} 1700 260 0 0 {name=CC w=75u l=75u m=1 model=cap_cmim spiceprefix=X}
-T {Miller capacitor} 1740 310 0 0 0.2 0.2 {}
+T {8.5 pF, crossover 1.1 to 2.7 MHz} 1660 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 230 0 1 {name=l39 lab=NZ}
 C {lab_pin.sym} 1700 290 0 1 {name=l40 lab=OUT}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 0 550 0 1 {name=l42 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 340 520 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
@@ -83,15 +83,18 @@ C {lab_pin.sym} 340 550 0 1 {name=l44 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 680 520 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 680 490 0 1 {name=l45 lab=INP}
 C {lab_pin.sym} 680 550 0 1 {name=l46 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1020 520 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1020 520 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 1 {name=l47 lab=X1}
 C {lab_pin.sym} 1020 550 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1360 520 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 520 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1360 490 0 1 {name=l49 lab=CS}
 C {lab_pin.sym} 1360 550 0 1 {name=l50 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1700 520 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l51 lab=IBIAS}
 C {lab_pin.sym} 1700 550 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l53 lab=D1}
 C {lab_pin.sym} 0 810 0 1 {name=l54 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 340 780 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 340 750 0 1 {name=l55 lab=NB}
+C {lab_pin.sym} 340 810 0 1 {name=l56 lab=VSSA}
