@@ -56,7 +56,8 @@ def phase_margin(frequency, gain):
     """Phase margin in degrees and crossover frequency of a loop gain given from low to high frequency.
 
     The first downward crossing of unity counts. The phase is unwrapped from the lowest frequency,
-    where a negative-feedback loop gain must be positive real.
+    where a negative-feedback loop gain lies within 135 degrees of positive real (a dominant pole
+    below the sweep gives up to 90); positive feedback starts near 180.
     """
     frequency, gain = _vectors(frequency, np.asarray(gain, complex))
     if np.any(np.diff(frequency) <= 0):
@@ -64,7 +65,7 @@ def phase_margin(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so the loop never closes")
-    if abs(np.angle(gain[0], deg=True)) > 45:
+    if abs(np.angle(gain[0], deg=True)) > 135:
         raise MeasureError(f"the loop gain starts at {np.angle(gain[0], deg=True):.0f} degrees, so the feedback is not negative")
     below = np.nonzero(magnitude <= 1)[0]
     if not len(below):

@@ -31,6 +31,12 @@ def test_phase_margin_tells_a_third_pole():
     assert margin < 40
 
 
+def test_phase_margin_accepts_a_pole_below_the_sweep():
+    frequency = np.logspace(4, 9, 2000)
+    margin, _ = measure.phase_margin(frequency, two_pole(frequency, a0=1e5, p1=1e2))
+    assert 40 < margin < 60
+
+
 def test_phase_margin_refuses_positive_feedback_and_open_loop():
     frequency = np.logspace(2, 9, 200)
     with pytest.raises(MeasureError):

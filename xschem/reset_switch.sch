@@ -97,64 +97,122 @@ C {lab_pin.sym} 400 400 0 0 {name=l52 lab=NBL}
 C {lab_pin.sym} 440 430 0 1 {name=l53 lab=VL}
 C {lab_pin.sym} 440 400 0 1 {name=l54 lab=VSSA}
 T {0.15 uA, falling edge about 200 ns} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 370 0 1 {name=l55 lab=IN}
-C {lab_pin.sym} 820 400 0 0 {name=l56 lab=RSTG}
-C {lab_pin.sym} 860 430 0 1 {name=l57 lab=VZ}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 370 0 1 {name=l55 lab=RSTGB}
+C {lab_pin.sym} 820 400 0 0 {name=l56 lab=RSTF}
+C {lab_pin.sym} 860 430 0 1 {name=l57 lab=VL}
 C {lab_pin.sym} 860 400 0 1 {name=l58 lab=VSSA}
-T {S1, Ron 700 Ohm at slow; no dummy, see notes} 880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 400 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l59 lab=MID}
-C {lab_pin.sym} 1240 400 0 0 {name=l60 lab=RSTG}
-C {lab_pin.sym} 1280 430 0 1 {name=l61 lab=VZ}
-C {lab_pin.sym} 1280 400 0 1 {name=l62 lab=VSSA}
-T {S2, clears Cz in 1 us} 1300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l63 lab=VG}
-C {lab_pin.sym} 1660 400 0 0 {name=l64 lab=RSTF}
-C {lab_pin.sym} 1700 430 0 1 {name=l65 lab=SH1}
-C {lab_pin.sym} 1700 400 0 1 {name=l66 lab=VSSA}
-T {R1/4 shunt, Ron << 78 k} 1720 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l67 lab=VG}
-C {lab_pin.sym} 2080 400 0 0 {name=l68 lab=RSTF}
-C {lab_pin.sym} 2120 430 0 1 {name=l69 lab=SH2}
+T {dummy gates low during reset} 880 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 430 0 1 {name=l59 lab=RSTGB}
+C {lab_pin.sym} 1240 400 0 0 {name=l60 lab=RSTF}
+C {lab_pin.sym} 1280 370 0 1 {name=l61 lab=NSGB}
+C {lab_pin.sym} 1280 400 0 1 {name=l62 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 400 0 0 {name=MG3P l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 430 0 1 {name=l63 lab=NSGB}
+C {lab_pin.sym} 1660 400 0 0 {name=l64 lab=IBIAS}
+C {lab_pin.sym} 1700 370 0 1 {name=l65 lab=VDDA}
+C {lab_pin.sym} 1700 400 0 1 {name=l66 lab=VDDA}
+T {0.15 uA, dummy edge follows RSTG} 1720 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MG4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l67 lab=CLAMP}
+C {lab_pin.sym} 2080 400 0 0 {name=l68 lab=RSTG}
+C {lab_pin.sym} 2120 430 0 1 {name=l69 lab=VSSA}
 C {lab_pin.sym} 2120 400 0 1 {name=l70 lab=VSSA}
-T {Rp/4 shunt} 2140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l71 lab=VREF1}
-C {lab_pin.sym} -20 600 0 0 {name=l72 lab=RSTF}
-C {lab_pin.sym} 20 630 0 1 {name=l73 lab=VREF1T}
-C {lab_pin.sym} 20 600 0 1 {name=l74 lab=VSSA}
-T {hold sample, 11 ns on 2 pF} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l75 lab=VREF2}
-C {lab_pin.sym} 400 600 0 0 {name=l76 lab=RSTF}
-C {lab_pin.sym} 440 630 0 1 {name=l77 lab=VREF2T}
+T {clamp on once S1 is off} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MG4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l71 lab=CLAMP}
+C {lab_pin.sym} -20 600 0 0 {name=l72 lab=RSTG}
+C {lab_pin.sym} 20 570 0 1 {name=l73 lab=VDDA}
+C {lab_pin.sym} 20 600 0 1 {name=l74 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MS1A l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 570 0 1 {name=l75 lab=IN}
+C {lab_pin.sym} 400 600 0 0 {name=l76 lab=RSTG}
+C {lab_pin.sym} 440 630 0 1 {name=l77 lab=X1}
 C {lab_pin.sym} 440 600 0 1 {name=l78 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 840 600 0 0 {name=CH1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 570 0 1 {name=l79 lab=VREF1}
-C {lab_pin.sym} 840 630 0 1 {name=l80 lab=VSSA}
-T {6 pF hold: gate shot noise of the pair, 1/C} 880 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=CH2 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 570 0 1 {name=l81 lab=VREF2}
-C {lab_pin.sym} 1260 630 0 1 {name=l82 lab=VSSA}
-T {6 pF hold} 1300 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 600 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 1 {name=l83 lab=RSTG}
-C {lab_pin.sym} 1680 630 0 1 {name=l84 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 1 {name=l85 lab=RSTF}
-C {lab_pin.sym} 2100 630 0 1 {name=l86 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l87 lab=IN}
-C {lab_pin.sym} 0 830 0 1 {name=l88 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 420 800 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l89 lab=VREF1}
-C {lab_pin.sym} 420 830 0 1 {name=l90 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 840 800 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 770 0 1 {name=l91 lab=VREF2}
-C {lab_pin.sym} 840 830 0 1 {name=l92 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1260 800 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 770 0 1 {name=l93 lab=VL}
-C {lab_pin.sym} 1260 830 0 1 {name=l94 lab=VSSA}
+T {S1 in two halves, Ron 1.4 k at slow} 460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MS1B l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 1 {name=l79 lab=X1}
+C {lab_pin.sym} 820 600 0 0 {name=l80 lab=RSTG}
+C {lab_pin.sym} 860 630 0 1 {name=l81 lab=VZ}
+C {lab_pin.sym} 860 600 0 1 {name=l82 lab=VSSA}
+T {takes the VZ-IN voltage when off} 880 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=MS1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 570 0 1 {name=l83 lab=X1}
+C {lab_pin.sym} 1240 600 0 0 {name=l84 lab=CLAMP}
+C {lab_pin.sym} 1280 630 0 1 {name=l85 lab=VREF1T}
+C {lab_pin.sym} 1280 600 0 1 {name=l86 lab=VSSA}
+T {holds X1 at VREF1: no leakage into IN} 1300 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MS1D l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 1 {name=l87 lab=IN}
+C {lab_pin.sym} 1660 600 0 0 {name=l88 lab=RSTGB}
+C {lab_pin.sym} 1700 630 0 1 {name=l89 lab=IN}
+C {lab_pin.sym} 1700 600 0 1 {name=l90 lab=VSSA}
+T {half-size dummy} 1720 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l91 lab=MID}
+C {lab_pin.sym} 2080 600 0 0 {name=l92 lab=RSTG}
+C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=VZ}
+C {lab_pin.sym} 2120 600 0 1 {name=l94 lab=VSSA}
+T {S2, clears Cz in 1 us} 2140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MS2D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l95 lab=MID}
+C {lab_pin.sym} -20 800 0 0 {name=l96 lab=RSTGB}
+C {lab_pin.sym} 20 830 0 1 {name=l97 lab=MID}
+C {lab_pin.sym} 20 800 0 1 {name=l98 lab=VSSA}
+T {half-size dummy} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 800 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 770 0 1 {name=l99 lab=VG}
+C {lab_pin.sym} 400 800 0 0 {name=l100 lab=RSTF}
+C {lab_pin.sym} 440 830 0 1 {name=l101 lab=SH1}
+C {lab_pin.sym} 440 800 0 1 {name=l102 lab=VSSA}
+T {R1/4 shunt, Ron << 78 k} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 770 0 1 {name=l103 lab=VG}
+C {lab_pin.sym} 820 800 0 0 {name=l104 lab=RSTF}
+C {lab_pin.sym} 860 830 0 1 {name=l105 lab=SH2}
+C {lab_pin.sym} 860 800 0 1 {name=l106 lab=VSSA}
+T {Rp/4 shunt} 880 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 800 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 770 0 1 {name=l107 lab=VREF1}
+C {lab_pin.sym} 1240 800 0 0 {name=l108 lab=RSTF}
+C {lab_pin.sym} 1280 830 0 1 {name=l109 lab=VREF1T}
+C {lab_pin.sym} 1280 800 0 1 {name=l110 lab=VSSA}
+T {hold sample, 11 ns on 2 pF} 1300 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 800 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 770 0 1 {name=l111 lab=VREF2}
+C {lab_pin.sym} 1660 800 0 0 {name=l112 lab=RSTF}
+C {lab_pin.sym} 1700 830 0 1 {name=l113 lab=VREF2T}
+C {lab_pin.sym} 1700 800 0 1 {name=l114 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CH1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 1 {name=l115 lab=VREF1}
+C {lab_pin.sym} 2100 830 0 1 {name=l116 lab=VSSA}
+T {6 pF hold: gate shot noise of the pair, 1/C} 2140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CH2 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l117 lab=VREF2}
+C {lab_pin.sym} 0 1030 0 1 {name=l118 lab=VSSA}
+T {6 pF hold} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1000 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l119 lab=RSTG}
+C {lab_pin.sym} 420 1030 0 1 {name=l120 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 840 1000 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 970 0 1 {name=l121 lab=RSTGB}
+C {lab_pin.sym} 840 1030 0 1 {name=l122 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1260 1000 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1260 970 0 1 {name=l123 lab=X1}
+C {lab_pin.sym} 1260 1030 0 1 {name=l124 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1680 1000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1680 970 0 1 {name=l125 lab=RSTF}
+C {lab_pin.sym} 1680 1030 0 1 {name=l126 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 1 {name=l127 lab=IN}
+C {lab_pin.sym} 2100 1030 0 1 {name=l128 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l129 lab=VREF1}
+C {lab_pin.sym} 0 1230 0 1 {name=l130 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l131 lab=VREF2}
+C {lab_pin.sym} 420 1230 0 1 {name=l132 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 1 {name=l133 lab=VL}
+C {lab_pin.sym} 840 1230 0 1 {name=l134 lab=VSSA}
