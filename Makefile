@@ -10,9 +10,13 @@ BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b 
 CORNERS := typical slow fast
 CORNER ?= typical
 
-.PHONY: all sch rtl bench channel test signoff clean
+.PHONY: all deps sch rtl bench channel test signoff clean
 
 all: sch rtl
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # NETLISTS
 sch: $(BLOCKS:%=build/sch/%.spice)

@@ -10,7 +10,7 @@ vsweep in vref1t dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vsweep 2m -12m -2u
+dc vsweep 10m -20m -2u
 wrdata headroom.txt v(vz) v(in) v(vref1)
 .endc
 .end

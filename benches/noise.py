@@ -8,21 +8,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import channel, measure, trim  # noqa: E402
+from dunlin.ngspice import read_ascii_raw  # noqa: E402
 
 BLOCKS = ("xcsa", "xzp", "xdeb", "xrst", "xbias", "xtest")
 
 
 def integrated_noise(session):
-    """Each noise source's integrated output noise (V rms) from the noise2 plot, written as ASCII raw."""
+    """Each noise source's integrated output noise (V rms) from the noise2 plot."""
     path = channel.folder() / "noise_integrated.raw"
     session.command("set filetype=ascii")
     session.command(f"write {path}")
-    head, _, values = path.read_text().partition("\nValues:\n")
-    names = [re.sub(r"^[vi]\((.*)\)$", r"\1", line.split("\t")[2]) for line in head.partition("\nVariables:\n")[2].strip("\n").splitlines()]
-    numbers = [float(word) for word in values.split()[1:]]
-    if not names or len(numbers) != len(names):
-        raise measure.MeasureError(f"{path} holds {len(names)} names and {len(numbers)} values")
-    return dict(zip(names, numbers))
+    return read_ascii_raw(path)
 
 
 def main():

@@ -10,7 +10,6 @@ import numpy as np
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname", re.I)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -86,21 +85,6 @@ class Session:
                 return float(match[1])
         raise SpiceError(f"ngspice printed no value for {expression}")
 
-    def measure(self, statement):
-        """Run a meas statement; a measure that finds nothing raises instead of keeping an old value."""
-        name = statement.split()[2]
-        self.command(f"unlet {name}") if self._exists(name) else None
-        for line in self.command(f"meas {statement}"):
-            if re.search(r"failed|out of interval|no such vector", line, re.I):
-                raise SpiceError(f"measure {name} found nothing: {line.strip()}")
-        if not self._exists(name):
-            raise SpiceError(f"measure {name} found nothing")
-        return self.value(name)
-
-    def _exists(self, name):
-        info = self._lib.ngGet_Vec_Info(name.encode())
-        return bool(info) and info.contents.length > 0
-
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info or info.contents.length <= 0:
@@ -112,10 +96,11 @@ class Session:
         return pairs[:, 0] + 1j * pairs[:, 1]
 
 
-def values(text):
-    """The 'name = number' lines of a log, the last one of each name."""
-    found = {}
-    for line in text.splitlines():
-        if match := VALUE.match(line):
-            found[match[1]] = float(match[2])
-    return found
+def read_ascii_raw(path):
+    """The vectors of a one-point ASCII raw file (as ngspice's write gives for integrated noise)."""
+    head, found, values = Path(path).read_text().partition("\nValues:\n")
+    names = [line.split("\t")[2] for line in head.partition("\nVariables:\n")[2].strip("\n").splitlines() if line.count("\t") >= 2]
+    words = values.split()
+    if not found or not names or len(words) != len(names) + 1 or words[0] != "0":
+        raise SpiceError(f"{path} is not a one-point ASCII raw file of {len(names)} vectors")
+    return {re.sub(r"^[vi]\((.*)\)$", r"\1", name): float(word) for name, word in zip(names, words[1:])}

@@ -11,37 +11,37 @@ C {ipin.sym} -400 -240 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=IBIAS}
 T {INPUT PAIR AND TAIL} -400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=IBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=0.3u w=63u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=GT}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=TAIL}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDDA}
-T {30 units, 150 uA, vds margin 0.17 V at slow} -40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {30 units, 150 uA, short to keep its gate leakage drop on RF small} -40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.75u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=FX}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=TAIL}
-T {150 um2 for 1/f, gm/Id 22} -40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M2 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4x the area of M2: lower 1/f, and its gate charge on the hold cancels the tail coupling of M2} -40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M2 l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 420 -70 0 1 {name=l10 lab=FO}
 C {lab_pin.sym} 420 -130 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=TAIL}
-T {150 um2 for 1/f, gm/Id 22} 360 -60 0 0 0.2 0.2 {}
+T {short and narrow: gate shot noise against 1/f, gm/Id 22} 360 -60 0 0 0.2 0.2 {}
 T {FOLDING SINKS AND CASCODES} -400 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=4u w=296u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=4u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l13 lab=VBN1}
 C {lab_pin.sym} 20 270 0 1 {name=l14 lab=FX}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=VSSA}
-T {37 fingers of MNB, gm/Id 17, long for 1/f} -40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=4u w=296u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17.5 MNB units, long for 1/f} -40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=4u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l17 lab=VBN1}
 C {lab_pin.sym} 420 270 0 1 {name=l18 lab=FO}
 C {lab_pin.sym} 420 330 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 420 300 0 1 {name=l20 lab=VSSA}
-T {37 fingers of MNB, gm/Id 17, long for 1/f} 360 340 0 0 0.2 0.2 {}
+T {17.5 MNB units, long for 1/f} 360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MC1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l21 lab=VBN2}
 C {lab_pin.sym} 20 470 0 1 {name=l22 lab=X}
@@ -87,46 +87,46 @@ T {1 kOhm lead zero for the reset loop} 840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 470 0 1 {name=l47 lab=CX}
 C {lab_pin.sym} 800 530 0 1 {name=l48 lab=VSSA}
-T {5 pF, GBW 42 MHz} 840 490 0 0 0.2 0.2 {}
+T {5 pF, GBW 41 MHz} 840 490 0 0 0.2 0.2 {}
 T {BIAS} 1600 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MB0 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MB0 l=0.3u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 0 {name=l49 lab=IBIAS}
 C {lab_pin.sym} 1620 -270 0 1 {name=l50 lab=IBIAS}
 C {lab_pin.sym} 1620 -330 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l52 lab=VDDA}
 T {unit, 5 uA} 1560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MB1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -300 0 0 {name=l53 lab=IBIAS}
-C {lab_pin.sym} 2020 -270 0 1 {name=l54 lab=VBN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MB1 l=0.3u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -300 0 0 {name=l53 lab=GS}
+C {lab_pin.sym} 2020 -270 0 1 {name=l54 lab=VBN1D}
 C {lab_pin.sym} 2020 -330 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 2020 -300 0 1 {name=l56 lab=VDDA}
 T {unit, sink reference} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MNBC l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 -100 0 0 {name=l57 lab=VBN2}
-C {lab_pin.sym} 2020 -130 0 1 {name=l58 lab=VBN1}
+C {lab_pin.sym} 1980 -100 0 0 {name=l57 lab=VBN2D}
+C {lab_pin.sym} 2020 -130 0 1 {name=l58 lab=VBN1D}
 C {lab_pin.sym} 2020 -70 0 1 {name=l59 lab=NB}
 C {lab_pin.sym} 2020 -100 0 1 {name=l60 lab=VSSA}
-T {MC1 density, holds NB at the fold level} 1960 -60 0 0 0.2 0.2 {}
+T {MC1 density, holds NB at the fold level, gate ahead of RG for a fast start} 1960 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MNB l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 100 0 0 {name=l61 lab=VBN1}
+C {lab_pin.sym} 1980 100 0 0 {name=l61 lab=VBN1D}
 C {lab_pin.sym} 2020 70 0 1 {name=l62 lab=NB}
 C {lab_pin.sym} 2020 130 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 2020 100 0 1 {name=l64 lab=VSSA}
 T {two sink fingers} 1960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MB2 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -300 0 0 {name=l65 lab=IBIAS}
-C {lab_pin.sym} 2420 -270 0 1 {name=l66 lab=VBN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MB2 l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -300 0 0 {name=l65 lab=GS}
+C {lab_pin.sym} 2420 -270 0 1 {name=l66 lab=VBN2D}
 C {lab_pin.sym} 2420 -330 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 2420 -300 0 1 {name=l68 lab=VDDA}
-T {quarter unit} 2360 -260 0 0 0.2 0.2 {}
+T {about 0.4 unit, 1.9 uA} 2360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MNB2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -100 0 0 {name=l69 lab=VBN2}
-C {lab_pin.sym} 2420 -130 0 1 {name=l70 lab=VBN2}
+C {lab_pin.sym} 2380 -100 0 0 {name=l69 lab=VBN2D}
+C {lab_pin.sym} 2420 -130 0 1 {name=l70 lab=VBN2D}
 C {lab_pin.sym} 2420 -70 0 1 {name=l71 lab=ZN}
 C {lab_pin.sym} 2420 -100 0 1 {name=l72 lab=VSSA}
 T {MC1 density} 2360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MNA l=4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 100 0 0 {name=l73 lab=VBN2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MNA l=4u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 100 0 0 {name=l73 lab=VBN2D}
 C {lab_pin.sym} 2420 70 0 1 {name=l74 lab=ZN}
 C {lab_pin.sym} 2420 130 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 2420 100 0 1 {name=l76 lab=VSSA}
@@ -149,76 +149,317 @@ C {lab_pin.sym} 2820 70 0 1 {name=l86 lab=VBP2}
 C {lab_pin.sym} 2820 130 0 1 {name=l87 lab=VSSA}
 C {lab_pin.sym} 2820 100 0 1 {name=l88 lab=VSSA}
 T {quarter of MNB} 2760 140 0 0 0.2 0.2 {}
-T {CASCODE BOOSTER} 1600 300 0 0 0.2 0.2 {}
-T {Holds FO on FX, so bias noise reaching FX cancels at OUT} 1600 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MBT l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 400 0 0 {name=l89 lab=IBIAS}
-C {lab_pin.sym} 1620 430 0 1 {name=l90 lab=BS}
-C {lab_pin.sym} 1620 370 0 1 {name=l91 lab=VDDA}
-C {lab_pin.sym} 1620 400 0 1 {name=l92 lab=VDDA}
-T {unit, 5 uA} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=PB1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 600 0 0 {name=l93 lab=FX}
-C {lab_pin.sym} 1620 630 0 1 {name=l94 lab=BD}
-C {lab_pin.sym} 1620 570 0 1 {name=l95 lab=BS}
-C {lab_pin.sym} 1620 600 0 1 {name=l96 lab=VDDA}
-T {well on VDDA lifts the source above VBNO} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=PB2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 600 0 0 {name=l97 lab=FO}
-C {lab_pin.sym} 2020 630 0 1 {name=l98 lab=VBNO}
-C {lab_pin.sym} 2020 570 0 1 {name=l99 lab=BS}
-C {lab_pin.sym} 2020 600 0 1 {name=l100 lab=VDDA}
-T {well on VDDA lifts the source above VBNO} 1960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=NB1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 800 0 0 {name=l101 lab=BD}
-C {lab_pin.sym} 1620 770 0 1 {name=l102 lab=BD}
-C {lab_pin.sym} 1620 830 0 1 {name=l103 lab=VSSA}
-C {lab_pin.sym} 1620 800 0 1 {name=l104 lab=VSSA}
-T {long for gain} 1560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=NB2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 800 0 0 {name=l105 lab=BD}
-C {lab_pin.sym} 2020 770 0 1 {name=l106 lab=VBNO}
-C {lab_pin.sym} 2020 830 0 1 {name=l107 lab=VSSA}
-C {lab_pin.sym} 2020 800 0 1 {name=l108 lab=VSSA}
-T {long for gain} 1960 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 700 0 0 {name=CB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 670 0 1 {name=l109 lab=VBNO}
-C {lab_pin.sym} 2400 730 0 1 {name=l110 lab=VSSA}
-T {1 pF keeps the booster below the reset crossover} 2440 690 0 0 0.2 0.2 {}
+T {BIAS FILTERS} 1600 300 0 0 0.2 0.2 {}
+T {IBIAS noise reaches IN through the tail and the folds, so every mirror gate is filtered} 1600 330 0 0 0.2 0.2 {}
+T {FILTER RESISTORS} 1600 2200 0 0 0.2 0.2 {}
+T {Long resistors are drawn as series segments of about 300 um, each with its own body terminal} 1600 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2300 0 0 {name=RF1 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2270 0 1 {name=l89 lab=IBIAS}
+C {lab_pin.sym} 1600 2330 0 1 {name=l90 lab=RF_1}
+T {20 MOhm, 230 Hz with CF} 1640 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1660 2300 0 0 {name=RF2 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1660 2270 0 1 {name=l91 lab=RF_1}
+C {lab_pin.sym} 1660 2330 0 1 {name=l92 lab=RF_2}
+C {sg13g2_pr/rhigh.sym} 1720 2300 0 0 {name=RF3 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 2270 0 1 {name=l93 lab=RF_2}
+C {lab_pin.sym} 1720 2330 0 1 {name=l94 lab=RF_3}
+C {sg13g2_pr/rhigh.sym} 1780 2300 0 0 {name=RF4 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1780 2270 0 1 {name=l95 lab=RF_3}
+C {lab_pin.sym} 1780 2330 0 1 {name=l96 lab=RF_4}
+C {sg13g2_pr/rhigh.sym} 1840 2300 0 0 {name=RF5 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 2270 0 1 {name=l97 lab=RF_4}
+C {lab_pin.sym} 1840 2330 0 1 {name=l98 lab=RF_5}
+C {sg13g2_pr/rhigh.sym} 1900 2300 0 0 {name=RF6 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2270 0 1 {name=l99 lab=RF_5}
+C {lab_pin.sym} 1900 2330 0 1 {name=l100 lab=RF_6}
+C {sg13g2_pr/rhigh.sym} 1960 2300 0 0 {name=RF7 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 2270 0 1 {name=l101 lab=RF_6}
+C {lab_pin.sym} 1960 2330 0 1 {name=l102 lab=RF_7}
+C {sg13g2_pr/rhigh.sym} 2020 2300 0 0 {name=RF8 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2270 0 1 {name=l103 lab=RF_7}
+C {lab_pin.sym} 2020 2330 0 1 {name=l104 lab=RF_8}
+C {sg13g2_pr/rhigh.sym} 2080 2300 0 0 {name=RF9 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 2270 0 1 {name=l105 lab=RF_8}
+C {lab_pin.sym} 2080 2330 0 1 {name=l106 lab=RF_9}
+C {sg13g2_pr/rhigh.sym} 2140 2300 0 0 {name=RF10 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2140 2270 0 1 {name=l107 lab=RF_9}
+C {lab_pin.sym} 2140 2330 0 1 {name=l108 lab=RF_10}
+C {sg13g2_pr/rhigh.sym} 2200 2300 0 0 {name=RF11 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2270 0 1 {name=l109 lab=RF_10}
+C {lab_pin.sym} 2200 2330 0 1 {name=l110 lab=RF_11}
+C {sg13g2_pr/rhigh.sym} 2260 2300 0 0 {name=RF12 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 2270 0 1 {name=l111 lab=RF_11}
+C {lab_pin.sym} 2260 2330 0 1 {name=l112 lab=RF_12}
+C {sg13g2_pr/rhigh.sym} 2320 2300 0 0 {name=RF13 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2320 2270 0 1 {name=l113 lab=RF_12}
+C {lab_pin.sym} 2320 2330 0 1 {name=l114 lab=RF_13}
+C {sg13g2_pr/rhigh.sym} 2380 2300 0 0 {name=RF14 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 2270 0 1 {name=l115 lab=RF_13}
+C {lab_pin.sym} 2380 2330 0 1 {name=l116 lab=RF_14}
+C {sg13g2_pr/rhigh.sym} 2440 2300 0 0 {name=RF15 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 2270 0 1 {name=l117 lab=RF_14}
+C {lab_pin.sym} 2440 2330 0 1 {name=l118 lab=RF_15}
+C {sg13g2_pr/rhigh.sym} 2500 2300 0 0 {name=RF16 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 2270 0 1 {name=l119 lab=RF_15}
+C {lab_pin.sym} 2500 2330 0 1 {name=l120 lab=RF_16}
+C {sg13g2_pr/rhigh.sym} 2560 2300 0 0 {name=RF17 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 2270 0 1 {name=l121 lab=RF_16}
+C {lab_pin.sym} 2560 2330 0 1 {name=l122 lab=RF_17}
+C {sg13g2_pr/rhigh.sym} 2620 2300 0 0 {name=RF18 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2620 2270 0 1 {name=l123 lab=RF_17}
+C {lab_pin.sym} 2620 2330 0 1 {name=l124 lab=RF_18}
+C {sg13g2_pr/rhigh.sym} 2680 2300 0 0 {name=RF19 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 2270 0 1 {name=l125 lab=RF_18}
+C {lab_pin.sym} 2680 2330 0 1 {name=l126 lab=RF_19}
+C {sg13g2_pr/rhigh.sym} 2740 2300 0 0 {name=RF20 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2740 2270 0 1 {name=l127 lab=RF_19}
+C {lab_pin.sym} 2740 2330 0 1 {name=l128 lab=GT}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CF model=cap_cmim w=150e-6 l=150e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 1 {name=l129 lab=GT}
+C {lab_pin.sym} 1600 630 0 1 {name=l130 lab=VDDA}
+T {34 pF to VDDA, so the supply still tracks} 1640 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2500 0 0 {name=RK w=0.5e-6 l=485e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2470 0 1 {name=l131 lab=VBN1D}
+C {lab_pin.sym} 1600 2530 0 1 {name=l132 lab=VBN1}
+T {1.6 MOhm, 8 kHz with the sink gates, low for their gate leakage} 1640 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RG1 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2670 0 1 {name=l133 lab=VBN2D}
+C {lab_pin.sym} 1600 2730 0 1 {name=l134 lab=RG_1}
+T {10 MOhm, 2.9 kHz with CG} 1640 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1660 2700 0 0 {name=RG2 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1660 2670 0 1 {name=l135 lab=RG_1}
+C {lab_pin.sym} 1660 2730 0 1 {name=l136 lab=RG_2}
+C {sg13g2_pr/rhigh.sym} 1720 2700 0 0 {name=RG3 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 2670 0 1 {name=l137 lab=RG_2}
+C {lab_pin.sym} 1720 2730 0 1 {name=l138 lab=RG_3}
+C {sg13g2_pr/rhigh.sym} 1780 2700 0 0 {name=RG4 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1780 2670 0 1 {name=l139 lab=RG_3}
+C {lab_pin.sym} 1780 2730 0 1 {name=l140 lab=RG_4}
+C {sg13g2_pr/rhigh.sym} 1840 2700 0 0 {name=RG5 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 2670 0 1 {name=l141 lab=RG_4}
+C {lab_pin.sym} 1840 2730 0 1 {name=l142 lab=RG_5}
+C {sg13g2_pr/rhigh.sym} 1900 2700 0 0 {name=RG6 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2670 0 1 {name=l143 lab=RG_5}
+C {lab_pin.sym} 1900 2730 0 1 {name=l144 lab=RG_6}
+C {sg13g2_pr/rhigh.sym} 1960 2700 0 0 {name=RG7 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 2670 0 1 {name=l145 lab=RG_6}
+C {lab_pin.sym} 1960 2730 0 1 {name=l146 lab=RG_7}
+C {sg13g2_pr/rhigh.sym} 2020 2700 0 0 {name=RG8 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2670 0 1 {name=l147 lab=RG_7}
+C {lab_pin.sym} 2020 2730 0 1 {name=l148 lab=RG_8}
+C {sg13g2_pr/rhigh.sym} 2080 2700 0 0 {name=RG9 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 2670 0 1 {name=l149 lab=RG_8}
+C {lab_pin.sym} 2080 2730 0 1 {name=l150 lab=RG_9}
+C {sg13g2_pr/rhigh.sym} 2140 2700 0 0 {name=RG10 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2140 2670 0 1 {name=l151 lab=RG_9}
+C {lab_pin.sym} 2140 2730 0 1 {name=l152 lab=VBN2}
+C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CG model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 1 {name=l153 lab=VBN2}
+C {lab_pin.sym} 2400 630 0 1 {name=l154 lab=VSSA}
+T {5.4 pF} 2440 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2900 0 0 {name=RS1 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2870 0 1 {name=l155 lab=GT}
+C {lab_pin.sym} 1600 2930 0 1 {name=l156 lab=RS_1}
+T {20 MOhm, 800 Hz with CS} 1640 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1660 2900 0 0 {name=RS2 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1660 2870 0 1 {name=l157 lab=RS_1}
+C {lab_pin.sym} 1660 2930 0 1 {name=l158 lab=RS_2}
+C {sg13g2_pr/rhigh.sym} 1720 2900 0 0 {name=RS3 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 2870 0 1 {name=l159 lab=RS_2}
+C {lab_pin.sym} 1720 2930 0 1 {name=l160 lab=RS_3}
+C {sg13g2_pr/rhigh.sym} 1780 2900 0 0 {name=RS4 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1780 2870 0 1 {name=l161 lab=RS_3}
+C {lab_pin.sym} 1780 2930 0 1 {name=l162 lab=RS_4}
+C {sg13g2_pr/rhigh.sym} 1840 2900 0 0 {name=RS5 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 2870 0 1 {name=l163 lab=RS_4}
+C {lab_pin.sym} 1840 2930 0 1 {name=l164 lab=RS_5}
+C {sg13g2_pr/rhigh.sym} 1900 2900 0 0 {name=RS6 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2870 0 1 {name=l165 lab=RS_5}
+C {lab_pin.sym} 1900 2930 0 1 {name=l166 lab=RS_6}
+C {sg13g2_pr/rhigh.sym} 1960 2900 0 0 {name=RS7 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 2870 0 1 {name=l167 lab=RS_6}
+C {lab_pin.sym} 1960 2930 0 1 {name=l168 lab=RS_7}
+C {sg13g2_pr/rhigh.sym} 2020 2900 0 0 {name=RS8 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2870 0 1 {name=l169 lab=RS_7}
+C {lab_pin.sym} 2020 2930 0 1 {name=l170 lab=RS_8}
+C {sg13g2_pr/rhigh.sym} 2080 2900 0 0 {name=RS9 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 2870 0 1 {name=l171 lab=RS_8}
+C {lab_pin.sym} 2080 2930 0 1 {name=l172 lab=RS_9}
+C {sg13g2_pr/rhigh.sym} 2140 2900 0 0 {name=RS10 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2140 2870 0 1 {name=l173 lab=RS_9}
+C {lab_pin.sym} 2140 2930 0 1 {name=l174 lab=RS_10}
+C {sg13g2_pr/rhigh.sym} 2200 2900 0 0 {name=RS11 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2870 0 1 {name=l175 lab=RS_10}
+C {lab_pin.sym} 2200 2930 0 1 {name=l176 lab=RS_11}
+C {sg13g2_pr/rhigh.sym} 2260 2900 0 0 {name=RS12 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 2870 0 1 {name=l177 lab=RS_11}
+C {lab_pin.sym} 2260 2930 0 1 {name=l178 lab=RS_12}
+C {sg13g2_pr/rhigh.sym} 2320 2900 0 0 {name=RS13 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2320 2870 0 1 {name=l179 lab=RS_12}
+C {lab_pin.sym} 2320 2930 0 1 {name=l180 lab=RS_13}
+C {sg13g2_pr/rhigh.sym} 2380 2900 0 0 {name=RS14 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 2870 0 1 {name=l181 lab=RS_13}
+C {lab_pin.sym} 2380 2930 0 1 {name=l182 lab=RS_14}
+C {sg13g2_pr/rhigh.sym} 2440 2900 0 0 {name=RS15 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 2870 0 1 {name=l183 lab=RS_14}
+C {lab_pin.sym} 2440 2930 0 1 {name=l184 lab=RS_15}
+C {sg13g2_pr/rhigh.sym} 2500 2900 0 0 {name=RS16 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 2870 0 1 {name=l185 lab=RS_15}
+C {lab_pin.sym} 2500 2930 0 1 {name=l186 lab=RS_16}
+C {sg13g2_pr/rhigh.sym} 2560 2900 0 0 {name=RS17 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 2870 0 1 {name=l187 lab=RS_16}
+C {lab_pin.sym} 2560 2930 0 1 {name=l188 lab=RS_17}
+C {sg13g2_pr/rhigh.sym} 2620 2900 0 0 {name=RS18 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2620 2870 0 1 {name=l189 lab=RS_17}
+C {lab_pin.sym} 2620 2930 0 1 {name=l190 lab=RS_18}
+C {sg13g2_pr/rhigh.sym} 2680 2900 0 0 {name=RS19 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 2870 0 1 {name=l191 lab=RS_18}
+C {lab_pin.sym} 2680 2930 0 1 {name=l192 lab=RS_19}
+C {sg13g2_pr/rhigh.sym} 2740 2900 0 0 {name=RS20 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2740 2870 0 1 {name=l193 lab=RS_19}
+C {lab_pin.sym} 2740 2930 0 1 {name=l194 lab=GS}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CS model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 1 {name=l195 lab=GS}
+C {lab_pin.sym} 2800 630 0 1 {name=l196 lab=VDDA}
+T {10 pF to VDDA} 2840 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MSS l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 900 0 0 {name=l197 lab=TMB}
+C {lab_pin.sym} 3220 930 0 1 {name=l198 lab=GS}
+C {lab_pin.sym} 3220 870 0 1 {name=l199 lab=GT}
+C {lab_pin.sym} 3220 900 0 1 {name=l200 lab=VDDA}
+T {shorts RS until TM falls} 3160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MSSN l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 900 0 0 {name=l201 lab=TM}
+C {lab_pin.sym} 3620 870 0 1 {name=l202 lab=GS}
+C {lab_pin.sym} 3620 930 0 1 {name=l203 lab=GT}
+C {lab_pin.sym} 3620 900 0 1 {name=l204 lab=VSSA}
+T {shorts RS until TM falls} 3560 940 0 0 0.2 0.2 {}
+T {START-UP BYPASS} 1600 800 0 0 0.2 0.2 {}
+T {CT lifts TM with VDDA at power-up, so the filter resistors stay shorted until MTD discharges it} 1600 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MSU l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 900 0 0 {name=l205 lab=TMB}
+C {lab_pin.sym} 1620 930 0 1 {name=l206 lab=GT}
+C {lab_pin.sym} 1620 870 0 1 {name=l207 lab=IBIAS}
+C {lab_pin.sym} 1620 900 0 1 {name=l208 lab=VDDA}
+T {shorts RF until TM falls} 1560 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MSUN l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l209 lab=TM}
+C {lab_pin.sym} 2020 870 0 1 {name=l210 lab=GT}
+C {lab_pin.sym} 2020 930 0 1 {name=l211 lab=IBIAS}
+C {lab_pin.sym} 2020 900 0 1 {name=l212 lab=VSSA}
+T {shorts RF until TM falls} 1960 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MSK l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 900 0 0 {name=l213 lab=TM}
+C {lab_pin.sym} 2420 870 0 1 {name=l214 lab=VBN1}
+C {lab_pin.sym} 2420 930 0 1 {name=l215 lab=VBN1D}
+C {lab_pin.sym} 2420 900 0 1 {name=l216 lab=VSSA}
+T {shorts RK until TM falls, long for a low Vth} 2360 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MSG l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 900 0 0 {name=l217 lab=TM}
+C {lab_pin.sym} 2820 870 0 1 {name=l218 lab=VBN2}
+C {lab_pin.sym} 2820 930 0 1 {name=l219 lab=VBN2D}
+C {lab_pin.sym} 2820 900 0 1 {name=l220 lab=VSSA}
+T {shorts RG until TM falls, long for a low Vth} 2760 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1100 0 0 {name=CT model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 1 {name=l221 lab=TM}
+C {lab_pin.sym} 1600 1130 0 1 {name=l222 lab=VDDA}
+T {0.34 pF, releases the filters 5 to 10 us after the bias starts} 1640 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MTD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1100 0 0 {name=l223 lab=VBN1D}
+C {lab_pin.sym} 2020 1070 0 1 {name=l224 lab=TM}
+C {lab_pin.sym} 2020 1130 0 1 {name=l225 lab=VSSA}
+C {lab_pin.sym} 2020 1100 0 1 {name=l226 lab=VSSA}
+T {weak sink, on once VBN1D is up} 1960 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MIP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 1100 0 0 {name=l227 lab=TM}
+C {lab_pin.sym} 2420 1130 0 1 {name=l228 lab=TMB}
+C {lab_pin.sym} 2420 1070 0 1 {name=l229 lab=VDDA}
+C {lab_pin.sym} 2420 1100 0 1 {name=l230 lab=VDDA}
+T {long, little crowbar current} 2360 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MIN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1100 0 0 {name=l231 lab=TM}
+C {lab_pin.sym} 2820 1070 0 1 {name=l232 lab=TMB}
+C {lab_pin.sym} 2820 1130 0 1 {name=l233 lab=VSSA}
+C {lab_pin.sym} 2820 1100 0 1 {name=l234 lab=VSSA}
+T {long, little crowbar current} 2760 1140 0 0 0.2 0.2 {}
+T {CASCODE BOOSTER} 1600 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MBT l=0.3u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1600 0 0 {name=l235 lab=GS}
+C {lab_pin.sym} 1620 1630 0 1 {name=l236 lab=BS}
+C {lab_pin.sym} 1620 1570 0 1 {name=l237 lab=VDDA}
+C {lab_pin.sym} 1620 1600 0 1 {name=l238 lab=VDDA}
+T {two units, 10 uA} 1560 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=PB1 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1800 0 0 {name=l239 lab=FX}
+C {lab_pin.sym} 1620 1830 0 1 {name=l240 lab=BD}
+C {lab_pin.sym} 1620 1770 0 1 {name=l241 lab=BS}
+C {lab_pin.sym} 1620 1800 0 1 {name=l242 lab=VDDA}
+T {well on VDDA lifts the source above VBNO} 1560 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=PB2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 0 {name=l243 lab=FO}
+C {lab_pin.sym} 2020 1830 0 1 {name=l244 lab=VBNO}
+C {lab_pin.sym} 2020 1770 0 1 {name=l245 lab=BS}
+C {lab_pin.sym} 2020 1800 0 1 {name=l246 lab=VDDA}
+T {well on VDDA lifts the source above VBNO} 1960 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=NB1 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2000 0 0 {name=l247 lab=BD}
+C {lab_pin.sym} 1620 1970 0 1 {name=l248 lab=BD}
+C {lab_pin.sym} 1620 2030 0 1 {name=l249 lab=VSSA}
+C {lab_pin.sym} 1620 2000 0 1 {name=l250 lab=VSSA}
+T {low gm, little booster noise} 1560 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=NB2 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 2000 0 0 {name=l251 lab=BD}
+C {lab_pin.sym} 2020 1970 0 1 {name=l252 lab=VBNO}
+C {lab_pin.sym} 2020 2030 0 1 {name=l253 lab=VSSA}
+C {lab_pin.sym} 2020 2000 0 1 {name=l254 lab=VSSA}
+T {low gm, little booster noise} 1960 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1900 0 0 {name=CB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1870 0 1 {name=l255 lab=VBNO}
+C {lab_pin.sym} 2400 1930 0 1 {name=l256 lab=VSSA}
+T {1 pF keeps the booster below the reset crossover} 2440 1890 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} -400 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -400 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 770 0 1 {name=l111 lab=INN}
-C {lab_pin.sym} -400 830 0 1 {name=l112 lab=VSSA}
+C {lab_pin.sym} -400 770 0 1 {name=l257 lab=INN}
+C {lab_pin.sym} -400 830 0 1 {name=l258 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} -280 800 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -280 770 0 1 {name=l113 lab=INP}
-C {lab_pin.sym} -280 830 0 1 {name=l114 lab=VSSA}
+C {lab_pin.sym} -280 770 0 1 {name=l259 lab=INP}
+C {lab_pin.sym} -280 830 0 1 {name=l260 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} -160 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -160 770 0 1 {name=l115 lab=OUT}
-C {lab_pin.sym} -160 830 0 1 {name=l116 lab=VSSA}
+C {lab_pin.sym} -160 770 0 1 {name=l261 lab=OUT}
+C {lab_pin.sym} -160 830 0 1 {name=l262 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} -40 800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -40 770 0 1 {name=l117 lab=IBIAS}
-C {lab_pin.sym} -40 830 0 1 {name=l118 lab=VSSA}
+C {lab_pin.sym} -40 770 0 1 {name=l263 lab=IBIAS}
+C {lab_pin.sym} -40 830 0 1 {name=l264 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 80 800 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 80 770 0 1 {name=l119 lab=TAIL}
-C {lab_pin.sym} 80 830 0 1 {name=l120 lab=VSSA}
+C {lab_pin.sym} 80 770 0 1 {name=l265 lab=TAIL}
+C {lab_pin.sym} 80 830 0 1 {name=l266 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 1 {name=l121 lab=FX}
-C {lab_pin.sym} 200 830 0 1 {name=l122 lab=VSSA}
+C {lab_pin.sym} 200 770 0 1 {name=l267 lab=FX}
+C {lab_pin.sym} 200 830 0 1 {name=l268 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 320 800 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l123 lab=FO}
-C {lab_pin.sym} 320 830 0 1 {name=l124 lab=VSSA}
+C {lab_pin.sym} 320 770 0 1 {name=l269 lab=FO}
+C {lab_pin.sym} 320 830 0 1 {name=l270 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 440 800 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 440 770 0 1 {name=l125 lab=X}
-C {lab_pin.sym} 440 830 0 1 {name=l126 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 560 800 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 770 0 1 {name=l127 lab=VBNO}
-C {lab_pin.sym} 560 830 0 1 {name=l128 lab=VSSA}
+C {lab_pin.sym} 440 770 0 1 {name=l271 lab=X}
+C {lab_pin.sym} 440 830 0 1 {name=l272 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 560 800 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 770 0 1 {name=l273 lab=GT}
+C {lab_pin.sym} 560 830 0 1 {name=l274 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 680 800 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 680 770 0 1 {name=l129 lab=VBN1}
-C {lab_pin.sym} 680 830 0 1 {name=l130 lab=VSSA}
+C {lab_pin.sym} 680 770 0 1 {name=l275 lab=GS}
+C {lab_pin.sym} 680 830 0 1 {name=l276 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l131 lab=VBN2}
-C {lab_pin.sym} 800 830 0 1 {name=l132 lab=VSSA}
+C {lab_pin.sym} 800 770 0 1 {name=l277 lab=VBN1}
+C {lab_pin.sym} 800 830 0 1 {name=l278 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 920 800 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l133 lab=VBP2}
-C {lab_pin.sym} 920 830 0 1 {name=l134 lab=VSSA}
+C {lab_pin.sym} 920 770 0 1 {name=l279 lab=VBN2}
+C {lab_pin.sym} 920 830 0 1 {name=l280 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 770 0 1 {name=l281 lab=VBP2}
+C {lab_pin.sym} 1040 830 0 1 {name=l282 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1160 800 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1160 770 0 1 {name=l283 lab=TM}
+C {lab_pin.sym} 1160 830 0 1 {name=l284 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1280 800 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 770 0 1 {name=l285 lab=TMB}
+C {lab_pin.sym} 1280 830 0 1 {name=l286 lab=VSSA}

@@ -1,0 +1,84 @@
+# Dunlin
+
+Dunlin is a single-channel charge-sensitive preamplifier for an X-ray imaging sensor on IHP SG13G2.
+It converts 0 to 40 fC of electron charge from a 1 pF detector into a falling output step of
+10 mV/fC, every 10 us frame, from 1.08 to 1.32 V on sg13_lv devices between -20 and 85 C. Noise is
+managed by zero-pole transformation: Rz in parallel with Cz, in series with the feedback capacitor
+Cf, doubles the signal at the first stage's output, and a matching pole in the de-boost stage
+restores a flat response, so the de-boost stage's noise counts half when referred to the input. A
+test-charge mode, run by the sequencer dunlin_seq, sweeps eight charges on every die.
+
+```
+              TESTH TESTL  PLATE[2:0]
+                   |  |      |
+                +-----------------+      Cf   [Rz || Cz]             Rp || Cp
+                |   test_array    |   +--||--+--/\/\--+       +-----/\/\-----+
+ detector       +--------+--------+   |     MID       |       |              |
+ 1 pF   IN ------------- +------------+--|-\          |       |   |-\        |
+                         |               |  >---------+- VZ --+-R1||C1--|  >---+--- OUT
+                         |        VREF1 -|+/  csa_ota                VREF2 -|+/     (2 pF load)
+                   reset_switch: S1 (IN-VZ, T-switch), S2 (MID-VZ),         deboost_ota
+                   R1/4 and Rp/4 shunts, 6 pF VREF holds, slow gate drive
+                   bias: constant-gm beta multiplier on rhigh, start-up, VREF1, VREF2, VL
+                   dunlin_seq (SystemVerilog): RST, PLATE, SAMPLE, BUSY
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN | analog in | detector bump; rests at VREF1 (about 0.28 V) |
+| OUT | analog out | about 0.65 V at rest, falls 10 mV/fC, drives 2 pF |
+| VDDA, VSSA | supply | 1.08 to 1.32 V |
+| RST | digital in | reset, high for 1 us at the start of each frame (from dunlin_seq) |
+| PLATE[2:0] | digital in | test plates to TESTL, bit k drives 2^k Cu (from dunlin_seq) |
+| TESTH | analog in | high test level, 0.70 V within 50 mV, from the tester |
+| TESTL | analog in | low test level, 0.30 V within 50 mV, from the tester |
+| TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
+
+TESTH and TESTL must stay driven in normal mode too, because they supply the plate drivers. The
+sequencer dunlin_seq (rtl/dunlin_seq.sv) takes CLK (10 MHz), RST_N, TEST_EN and RST_IN, and drives
+RST, PLATE, SAMPLE and BUSY. In test mode each frame has reset in cycles 0 to 9, a baseline SAMPLE
+at 25, injection at 30 and the signal SAMPLE at 50.
+
+## Using it
+
+The project needs these tools on PATH: xschem, ngspice 45 with its shared library and the XSPICE
+d_cosim model, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command of this workplace,
+which judges every bench against the locked limits. Only a run whose last line is SIGNOFF PASS is
+signed off. The kit is found under PDK_ROOT (ihp-sg13g2).
+
+On a fresh machine, two commands do all the set-up and run the work:
+
+    make deps channel     # the whole channel with the sequencer at typical (frames bench)
+    make deps test        # the unit tests of the measurement code
+
+Other targets:
+
+| target | does |
+|---|---|
+| `make sch` | netlists the xschem leaf cells into build/sch |
+| `make rtl` | compiles dunlin_seq for d_cosim into build/rtl |
+| `make bench B=gain CORNER=slow` | one bench at one corner (corners typical, slow, fast) |
+| `make signoff` | the whole sign-off run |
+
+CI runs `.ci/run`: it installs what it uses, builds the netlists and the sequencer, runs
+`make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending,
+the list of what is not met or not built yet.
+
+## Where things are
+
+| folder | contents |
+|---|---|
+| xschem/ | the six leaf cells: csa_ota, zp_network, reset_switch, deboost_ota, bias, test_array |
+| spice/ | the top level, dunlin_channel and dunlin_core |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks and the command benches, with their shared harness |
+| dunlin/ | measurement code behind the benches |
+| tests/ | unit tests; inputs written here are in tests/cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review |
