@@ -26,10 +26,11 @@ and no limit was eased. Where a case was met again in simulation, the table says
    * - Noise and stability benches: with S1, S2 and the holds open, IN and the holds are set by
        leakage, so .noise and .ac linearise a saturated stage.
      - high
-     - The plan's noiseless 10 GOhm bench resistors were tried first and were too weak: pA of
-       off-switch leakage moved VZ by 79 mV in the first cut. Noiseless DC servos with a 0.01 Hz
-       low-pass now hold VZ at VREF1 and each hold at its tap. Both benches print the levels and
-       fail beyond 2 mV.
+     - The plan's noiseless 10 GOhm bench resistors were tried first and were too weak. The input
+       pairs draw 40 to 400 pA of gate current, and the off switches leak pA, which would move IN
+       and the holds by 0.1 to 2.5 V through 10 GOhm. Noiseless DC servos with a 0.01 Hz low-pass
+       now hold VZ at VREF1 and each hold at its tap. Both benches print the levels and fail beyond
+       2 mV.
      - operating-point check in the noise and stability benches.
    * - Headroom bench: a constant input current makes dVZ/dt start at twice its settled value, so
        a slope-drop figure read the zero-pole transient, below 1 mV against 450 mV.
@@ -57,9 +58,13 @@ and no limit was eased. Where a case was met again in simulation, the table says
      - slow-corner runs of every row; crossing runs of each block before the corners are closed.
    * - ENC at slow and 85 C: the flicker floor and the input capacitance did not fit one pair.
      - medium
-     - 2.0 pF at IN with about 150 um2 per input device; the 2.0 pF is carried into the gain loss
-       and the reset switch.
-     - noise bench, which prints the ENC of each block's devices.
+     - The plan's 150 um2 per device was tried first. In the channel the shot noise of the pair's
+       gate tunnelling current, integrated on Cf from the 1 kHz band edge, outweighed its flicker
+       noise, and the bias current's noise reached IN through the tail. The IN device is now
+       200/0.3 um, the hold-side device 320/0.75 um (its size also cancels the tail coupling), the
+       bias mirrors are filtered inside csa_ota, and the VREF holds are 6 pF. ENC is 261 e- at the
+       slow corner at 85 C.
+     - noise bench, which prints the ENC of each block and of the largest devices.
    * - CI time: each of 26 trim or test runs searched linearly and ran eight amplitudes.
      - medium
      - Binary trim search on the sign of the residue (three transients and a check), INL from one

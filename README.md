@@ -25,7 +25,47 @@ test-charge mode, run by the sequencer dunlin_seq, sweeps eight charges on every
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (xschem leaf cells with estimated wire loads, no
+layout yet), in the sign-off run `signoff run signoff/dunlin.toml` of commit 9b6adfd. Each names its
+bench; the ENC is a .noise estimate of the integrating state and holds no sampled kT/C terms.
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| conversion gain, trim code 4 | 8.5 to 11.5 mV/fC | 10.15 | 9.26 | 11.17 | gain |
+| INL, eight amplitudes | at most 1 % FS | 0.105 | 0.125 | 0.113 | trim |
+| settling 2 us after 40 fC, after trim | at most 1 % | 0.021 | 0.069 | 0.0001 | trim |
+| settling with mismatch, 10 samples | at most 1 % | 0.045 worst | | | match |
+| ENC, 1 kHz to 10 MHz | at most 350 e- at slow, 85 C | 271 (stretch 200, missed) | 261 at 85 C | | noise |
+| test-mode gain error | at most 5 % | 1.58 | 1.50 | 1.04 | test |
+| test-mode gain with mismatch, 10 samples | at most 5 % | 2.90 worst | | | match |
+| csa_ota phase margin, smaller of integrating and reset | at least 55 deg | 76.3 | 81.0 | 71.0 | stability |
+| deboost_ota phase margin, smaller of both states | at least 55 deg | 74.9 | 82.2 | 64.8 | stability |
+| start-up from zero | at most 20 us | 11.1 | 19.8 | 5.1 | startup |
+| VZ linear swing at 1.08 V, -20 C | at least 450 mV | | 653 | | headroom |
+| analog power over a frame | at most 600 uW | 404 | | | power |
+| eight-code sweep by dunlin_seq | at most 2 % FS (typical), 5 % (corners) | 1.23 | 2.14 | 1.45 | frames |
+
+The model, the sequencer's own bench and flow, the drawn core and the planted faults are not built
+yet; signoff/pending lists them. Two margins are thin: start-up at the slow corner (19.8 us
+against 20 us) and the gain at the fast corner (11.17 against 11.5 mV/fC, set by the capacitor
+corner).
+
+Time of each bench at the typical corner, run alone with `signoff sim` on this machine:
+
+| bench | seconds |
+|---|---|
+| gain | 15 |
+| stability | 9 |
+| power | 8 |
+| headroom | 20 |
+| startup | 7 |
+| trim | 72 |
+| test | 42 |
+| noise | 45 |
+| frames | 112 |
+| match, 10 samples | 390 of CPU (78 on 8 cores) |
+
+A whole sign-off run took 4.5 minutes on 8 cores (23 minutes of CPU).
 
 ## Ports
 
