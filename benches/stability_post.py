@@ -34,14 +34,11 @@ def loop(folder, name):
 
 
 def main(folder):
-    levels = np.loadtxt(folder / "op_integrating.txt", skiprows=1, ndmin=2)[0]
-    names = ["in", "vz", "vref1", "vref1t", "vref2", "vref2t", "out"]
-    level = dict(zip(names, levels[-len(names):]))
-    offsets = {"vz_from_vref1": level["vz"] - level["vref1"], "vref1_from_tap": level["vref1"] - level["vref1t"],
-               "vref2_from_tap": level["vref2"] - level["vref2t"]}
+    with open(folder / "op_integrating.txt") as file:
+        names = [name[2:-1] for name in file.readline().split() if name.startswith("v(")]
+        levels = np.loadtxt(file, ndmin=2)[0, -len(names):] if names else []
+    offsets = measure.after_reset_offsets(dict(zip(names, levels)))
     report(**{f"op_{name}_mv": 1e3 * value for name, value in offsets.items()})
-    if any(abs(value) > 2e-3 for value in offsets.values()):
-        sys.exit("the integrating operating point is not the state after reset")
 
     figures = {}
     for block, states in (("csa", ("integrating", "reset")), ("deboost", ("integrating", "reset"))):

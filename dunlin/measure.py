@@ -79,17 +79,24 @@ def phase_margin(frequency, gain):
     return 180.0 + phase_at, float(crossover)
 
 
+# HELD STATE
+
+def after_reset_offsets(level, limit=2e-3):
+    """Offsets of a held integrating state from the state just after reset: VZ at VREF1, holds at their taps.
+
+    level maps the nodes vz, vref1, vref1t, vref2 and vref2t to volts. Any offset beyond limit fails.
+    """
+    offsets = {"vz_from_vref1": level["vz"] - level["vref1"], "vref1_from_tap": level["vref1"] - level["vref1t"],
+               "vref2_from_tap": level["vref2"] - level["vref2t"]}
+    if not all(np.isfinite(value) for value in offsets.values()):
+        raise MeasureError("the held state has a level that is not a number")
+    wrong = [name for name, value in offsets.items() if abs(value) > limit]
+    if wrong:
+        raise MeasureError(f"the operating point is not the state after reset: {', '.join(wrong)} beyond {limit * 1e3:g} mV")
+    return offsets
+
+
 # CHARGE RESPONSE
-
-def settle_error_pct(time, out, baseline_time, check_time, final_time):
-    """Distance of the output from its final value at check_time, in percent of the step."""
-    base = at(time, out, baseline_time)
-    final = at(time, out, final_time)
-    step = final - base
-    if step == 0:
-        raise MeasureError("the output did not move")
-    return 100.0 * abs(at(time, out, check_time) - final) / abs(step)
-
 
 def residue_pct(time, out, baseline_time, check_time, final_time):
     """Signed distance from the final value at check_time, in percent of the step (positive: not yet there)."""

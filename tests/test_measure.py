@@ -67,24 +67,24 @@ def test_tian_probe_recovers_loaded_loop_gain():
 
 # CHARGE RESPONSE
 
-def test_settle_error_and_residue_sign():
+def test_residue_size_and_sign():
     time = np.linspace(0, 10e-6, 10001)
     step = np.where(time > 3e-6, -0.4, 0.0)
     tail = np.where(time > 3e-6, 0.02 * np.exp(-(time - 3e-6) / 0.5e-6), 0.0)
     out = 0.64 + step + tail
-    error = measure.settle_error_pct(time, out, 2.9e-6, 5e-6, 9.9e-6)
-    assert error == pytest.approx(100 * 0.02 * np.exp(-4) / 0.4, rel=1e-3)
+    residue = measure.residue_pct(time, out, 2.9e-6, 5e-6, 9.9e-6)
+    assert residue == pytest.approx(100 * 0.02 * np.exp(-4) / 0.4, rel=1e-3)
     # The output lies above its final value while falling, so it is not yet there: positive residue
     assert measure.residue_pct(time, out, 2.9e-6, 5e-6, 9.9e-6) > 0
     assert measure.residue_pct(time, 0.64 + step - tail, 2.9e-6, 5e-6, 9.9e-6) < 0
 
 
-def test_settle_refuses_flat_output_and_short_record():
+def test_residue_refuses_flat_output_and_short_record():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError):
-        measure.settle_error_pct(time, np.zeros(101), 1e-6, 5e-6, 9e-6)
+        measure.residue_pct(time, np.zeros(101), 1e-6, 5e-6, 9e-6)
     with pytest.raises(MeasureError):
-        measure.settle_error_pct(time, time, 1e-6, 5e-6, 12e-6)
+        measure.residue_pct(time, time, 1e-6, 5e-6, 12e-6)
 
 
 def test_inl_of_a_bowed_transfer():
@@ -199,3 +199,18 @@ def test_last_entry_fails_when_never_there():
         measure.last_entry(time, np.full_like(time, 1e-3), 300, 0.05)
     with pytest.raises(MeasureError):
         measure.last_entry(time, np.full_like(time, 300.0), 0, 0.05)
+
+
+def test_after_reset_offsets_pass_and_fail():
+    level = {"vz": 0.2885, "vref1": 0.2880, "vref1t": 0.2879, "vref2": 0.4097, "vref2t": 0.4101}
+    offsets = measure.after_reset_offsets(level)
+    assert offsets["vz_from_vref1"] == pytest.approx(0.5e-3)
+    assert offsets["vref2_from_tap"] == pytest.approx(-0.4e-3)
+    with pytest.raises(MeasureError):
+        measure.after_reset_offsets(level | {"vz": 0.2905})
+    with pytest.raises(MeasureError):
+        measure.after_reset_offsets(level | {"vref2t": 0.4125})
+    with pytest.raises(MeasureError):
+        measure.after_reset_offsets(level | {"vref1": float("nan")})
+    with pytest.raises(KeyError):
+        measure.after_reset_offsets({"vz": 0.28})
