@@ -7,9 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import channel, measure, trim  # noqa: E402
 
-IDEAL_TEST_GAIN = 2 * 7 / 14  # 2 Ctest / Cf at code 7, both of the same unit capacitor
-
-
 def main(mode):
     session = channel.charge_session(mode)
     code, residues = trim.search(lambda trial: channel.residue(session, trial))
@@ -23,10 +20,10 @@ def main(mode):
         figures["inl_pct_fs"] = measure.inl_pct_fs(charges, steps, channel.FULL_SCALE_V)
         figures["full_scale_step_mv"] = 1e3 * steps[-1]
     if mode in ("test", "match"):
-        gain = channel.test_step(session, code) / (0.7 - 0.3)
+        step = channel.test_step(session, code, plates=7)
         key = "gain_error_pct" if mode == "test" else "test_gain_error_pct"
-        figures[key] = 100 * abs(gain / IDEAL_TEST_GAIN - 1)
-        figures["test_gain"] = gain
+        figures[key] = 100 * abs(step / channel.ideal_test_step(7) - 1)
+        figures["test_gain"] = step / channel.TEST_STEP_V
     channel.report(**figures)
 
 

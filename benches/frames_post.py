@@ -9,10 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import measure  # noqa: E402
-from dunlin.channel import FULL_SCALE_V, report  # noqa: E402
+from dunlin.channel import FULL_SCALE_V, ideal_test_step, report  # noqa: E402
 
 FRAME = 10e-6
-TEST_STEP_V = 0.7 - 0.3
 # OUT is read half a clock after each strobe rises, while SAMPLE is still high
 READ_DELAY = 50e-9
 
@@ -24,7 +23,7 @@ def main(folder, vddd):
     if len(strobes) != 16:
         raise measure.MeasureError(f"the sweep gave {len(strobes)} SAMPLE strobes, not 16")
     steps = measure.sampled_steps(time, out, strobes, READ_DELAY)
-    ideal = [2 * code / 14 * TEST_STEP_V for code in range(8)]
+    ideal = [ideal_test_step(code) for code in range(8)]
     figures = {f"step_code{code}_mv": 1e3 * step for code, step in enumerate(steps)}
     figures["worst_error_pct_fs"] = measure.worst_error_pct_fs(steps, ideal, FULL_SCALE_V)
     # Empty frame after code 7, read at the same cycles of the next frame

@@ -11,12 +11,14 @@ from .ngspice import Session, SpiceError
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE_C = 40e-15
 FULL_SCALE_V = 0.4
+TEST_STEP_V = 0.7 - 0.3  # TESTH - TESTL of the harness
 
 # FRAME TIMING OF THE CHARGE RUNS
 INJECT = 3e-6  # reset ends at 1 us, so the baseline has 2 us to settle
 BASELINE = INJECT - 0.1e-6
 CHECK = INJECT + 2e-6  # the sequencer's signal sample
 FINAL = INJECT + 8e-6
+TRAIN_FRAME = 6e-6
 
 
 def setting(name):
@@ -47,10 +49,9 @@ def deck(title, body, top="channel"):
 
 def charge_session(name):
     """The channel with one 40 fC hit at INJECT (q), and an eight-frame train for INL (train)."""
-    frame = 6e-6
     train = []
     for index in range(8):
-        start = index * frame + INJECT
+        start = index * TRAIN_FRAME + INJECT
         amplitude = f"{{train*{index}*{FULL_SCALE_C / 7:.6e}/10n}}"
         train += [f"{start:.9e} 0", f"{start + 5e-9:.9e} {amplitude}", f"{start + 10e-9:.9e} {amplitude}", f"{start + 15e-9:.9e} 0"]
     body = "\n".join([
@@ -107,11 +108,15 @@ def hit(session, code):
 
 def train_steps(session, code):
     """The eight steps of the INL train (0 to 40 fC in sevenths), read at each frame's CHECK."""
-    frame = 6e-6
-    time, out = run(session, 8 * frame, code=code, q=0, train=1, plates=0, frame="6u")
-    samples = [moment + index * frame for index in range(8) for moment in (BASELINE, CHECK)]
+    time, out = run(session, 8 * TRAIN_FRAME, code=code, q=0, train=1, plates=0, frame=f"{TRAIN_FRAME}")
+    samples = [moment + index * TRAIN_FRAME for index in range(8) for moment in (BASELINE, CHECK)]
     charges = [index * FULL_SCALE_C / 7 for index in range(8)]
     return charges, measure.sampled_steps(time, out, samples)
+
+
+def ideal_test_step(plates):
+    """OUT step for a plate code: 2 Ctest (TESTH - TESTL) / Cf, with Cf = 14 and Ctest = plates units."""
+    return 2 * plates / 14 * TEST_STEP_V
 
 
 def test_step(session, code, plates=7):
