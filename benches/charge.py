@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import channel, measure, trim  # noqa: E402
 
+
 def main(mode):
     session = channel.charge_session(mode)
     code, residues = trim.search(lambda trial: channel.residue(session, trial))
