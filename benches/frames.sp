@@ -1,20 +1,22 @@
 Dunlin eight-code test sweep run by dunlin_seq in d_cosim
 .include harness.spice
 
-* TESTER SIDE OF THE SEQUENCER
-* 50 Ohm sources into 1 pF of pad and wire. TEST_EN is held high: the sweep starts at the first
-* frame boundary (0.7 us) and runs once. RST_IN holds the channel in reset before the sweep and
-* resets the empty frame after code 7, which gives the lag.
+* POWER-UP AND TESTER SIDE OF THE SEQUENCER
+* The run starts from zero with VDDA ramped in 1 us, so there is no operating point to find. The
+* tester requests reset for the first 10.6 us, while the bias starts and the holds charge to their
+* taps, and raises TEST_EN at 5 us: the sweep starts at the frame boundary at 10.7 us and runs once.
+* RST_IN then resets the empty frame after code 7, which gives the lag. The sources are 50 Ohm into
+* 1 pF of pad and wire.
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk clk_src clk 50
 cclk clk 0 1p
 vrstn rstn_src 0 pwl(0 0 250n 0 251n {vddd})
 rrstn rstn_src rst_n 50
 crstn rst_n 0 1p
-vtesten testen_src 0 pwl(0 0 120n 0 121n {vddd})
+vtesten testen_src 0 pwl(0 0 5u 0 5.001u {vddd})
 rtesten testen_src test_en 50
 ctesten test_en 0 1p
-vrstin rstin_src 0 pwl(0 {vddd} 600n {vddd} 601n 0 80.7u 0 80.701u {vddd} 81.7u {vddd} 81.701u 0)
+vrstin rstin_src 0 pwl(0 {vddd} 10.6u {vddd} 10.601u 0 90.7u 0 90.701u {vddd} 91.7u {vddd} 91.701u 0)
 rrstin rstin_src rst_in 50
 crstin rst_in 0 1p
 
@@ -45,7 +47,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out sample busy
-tran 5n 86u
+alterparam vstart=0
+alterparam tramp=1u
+reset
+tran 5n 96u uic
 wrdata frames.txt v(out) v(sample) v(busy)
 .endc
 .end

@@ -15,6 +15,8 @@ set num_threads=1
 alterparam q=0
 reset
 tran 2n 9u
+meas tran idle_reset find v(out) at=0.9u
+meas tran idle_vz_reset find v(xdut.vz) at=0.9u
 meas tran idle_base find v(out) at=2.9u
 meas tran idle_signal find v(out) at=8.9u
 meas tran idle_vz_base find v(xdut.vz) at=2.9u
@@ -34,9 +36,13 @@ meas tran vz_signal find v(xdut.vz) at=8.9u
 let mv_per_fc = ((out_base - out_signal) - (tran1.idle_base - tran1.idle_signal))*1e3/20
 let vz_mv_per_fc = ((vz_signal - vz_base) - (tran1.idle_vz_signal - tran1.idle_vz_base))*1e3/20
 let cf_ff = abs(cf_current)/1e7*1e15
-let ideal_mv_per_fc = (29/14)/cf_ff*1e3
+let ideal_mv_per_fc = (33/16)/cf_ff*1e3
 let loss_pct = 100*(1 - mv_per_fc/ideal_mv_per_fc)
 let idle_drift_mv = (tran1.idle_signal - tran1.idle_base)*1e3
-print mv_per_fc vz_mv_per_fc ideal_mv_per_fc loss_pct cf_ff idle_drift_mv
+
+* Shift of the idle baseline across the end of reset, from the switches' charge
+let pedestal_mv = (tran1.idle_base - tran1.idle_reset)*1e3
+let vz_pedestal_mv = (tran1.idle_vz_base - tran1.idle_vz_reset)*1e3
+print mv_per_fc vz_mv_per_fc ideal_mv_per_fc loss_pct cf_ff idle_drift_mv pedestal_mv vz_pedestal_mv
 .endc
 .end

@@ -84,10 +84,19 @@ C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RC w=2e-6 l=1.3e-6 model=rhigh body=VS
 C {lab_pin.sym} 800 270 0 1 {name=l45 lab=OUT}
 C {lab_pin.sym} 800 330 0 1 {name=l46 lab=CX}
 T {1 kOhm lead zero for the reset loop} 840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 470 0 1 {name=l47 lab=CX}
-C {lab_pin.sym} 800 530 0 1 {name=l48 lab=VSSA}
-T {5 pF, GBW 41 MHz} 840 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CC1 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 470 0 1 {name=l295 lab=CX}
+C {lab_pin.sym} 800 530 0 1 {name=l296 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 860 500 0 0 {name=CC2 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 470 0 1 {name=l297 lab=CX}
+C {lab_pin.sym} 860 530 0 1 {name=l298 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 920 500 0 0 {name=CC3 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l299 lab=CX}
+C {lab_pin.sym} 920 530 0 1 {name=l300 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 980 500 0 0 {name=CC4 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 470 0 1 {name=l301 lab=CX}
+C {lab_pin.sym} 980 530 0 1 {name=l302 lab=VSSA}
+T {four units, 5 pF, GBW 41 MHz} 840 490 0 0 0.2 0.2 {}
 T {BIAS} 1600 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MB0 l=0.3u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 0 {name=l49 lab=IBIAS}
@@ -156,7 +165,7 @@ T {Long resistors are drawn as series segments of about 300 um, each with its ow
 C {sg13g2_pr/rhigh.sym} 1600 2300 0 0 {name=RF1 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2270 0 1 {name=l89 lab=IBIAS}
 C {lab_pin.sym} 1600 2330 0 1 {name=l90 lab=RF_1}
-T {20 MOhm, 230 Hz with CF} 1640 2290 0 0 0.2 0.2 {}
+T {4.6 MOhm, 6 kHz with CF} 1640 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 2300 0 0 {name=RF2 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 2270 0 1 {name=l91 lab=RF_1}
 C {lab_pin.sym} 1660 2330 0 1 {name=l92 lab=RF_2}
@@ -168,56 +177,20 @@ C {lab_pin.sym} 1780 2270 0 1 {name=l95 lab=RF_3}
 C {lab_pin.sym} 1780 2330 0 1 {name=l96 lab=RF_4}
 C {sg13g2_pr/rhigh.sym} 1840 2300 0 0 {name=RF5 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1840 2270 0 1 {name=l97 lab=RF_4}
-C {lab_pin.sym} 1840 2330 0 1 {name=l98 lab=RF_5}
-C {sg13g2_pr/rhigh.sym} 1900 2300 0 0 {name=RF6 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2270 0 1 {name=l99 lab=RF_5}
-C {lab_pin.sym} 1900 2330 0 1 {name=l100 lab=RF_6}
-C {sg13g2_pr/rhigh.sym} 1960 2300 0 0 {name=RF7 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1960 2270 0 1 {name=l101 lab=RF_6}
-C {lab_pin.sym} 1960 2330 0 1 {name=l102 lab=RF_7}
-C {sg13g2_pr/rhigh.sym} 2020 2300 0 0 {name=RF8 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2270 0 1 {name=l103 lab=RF_7}
-C {lab_pin.sym} 2020 2330 0 1 {name=l104 lab=RF_8}
-C {sg13g2_pr/rhigh.sym} 2080 2300 0 0 {name=RF9 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2080 2270 0 1 {name=l105 lab=RF_8}
-C {lab_pin.sym} 2080 2330 0 1 {name=l106 lab=RF_9}
-C {sg13g2_pr/rhigh.sym} 2140 2300 0 0 {name=RF10 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2140 2270 0 1 {name=l107 lab=RF_9}
-C {lab_pin.sym} 2140 2330 0 1 {name=l108 lab=RF_10}
-C {sg13g2_pr/rhigh.sym} 2200 2300 0 0 {name=RF11 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 2270 0 1 {name=l109 lab=RF_10}
-C {lab_pin.sym} 2200 2330 0 1 {name=l110 lab=RF_11}
-C {sg13g2_pr/rhigh.sym} 2260 2300 0 0 {name=RF12 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2260 2270 0 1 {name=l111 lab=RF_11}
-C {lab_pin.sym} 2260 2330 0 1 {name=l112 lab=RF_12}
-C {sg13g2_pr/rhigh.sym} 2320 2300 0 0 {name=RF13 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2320 2270 0 1 {name=l113 lab=RF_12}
-C {lab_pin.sym} 2320 2330 0 1 {name=l114 lab=RF_13}
-C {sg13g2_pr/rhigh.sym} 2380 2300 0 0 {name=RF14 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 2270 0 1 {name=l115 lab=RF_13}
-C {lab_pin.sym} 2380 2330 0 1 {name=l116 lab=RF_14}
-C {sg13g2_pr/rhigh.sym} 2440 2300 0 0 {name=RF15 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2440 2270 0 1 {name=l117 lab=RF_14}
-C {lab_pin.sym} 2440 2330 0 1 {name=l118 lab=RF_15}
-C {sg13g2_pr/rhigh.sym} 2500 2300 0 0 {name=RF16 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 2270 0 1 {name=l119 lab=RF_15}
-C {lab_pin.sym} 2500 2330 0 1 {name=l120 lab=RF_16}
-C {sg13g2_pr/rhigh.sym} 2560 2300 0 0 {name=RF17 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2560 2270 0 1 {name=l121 lab=RF_16}
-C {lab_pin.sym} 2560 2330 0 1 {name=l122 lab=RF_17}
-C {sg13g2_pr/rhigh.sym} 2620 2300 0 0 {name=RF18 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2620 2270 0 1 {name=l123 lab=RF_17}
-C {lab_pin.sym} 2620 2330 0 1 {name=l124 lab=RF_18}
-C {sg13g2_pr/rhigh.sym} 2680 2300 0 0 {name=RF19 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2270 0 1 {name=l125 lab=RF_18}
-C {lab_pin.sym} 2680 2330 0 1 {name=l126 lab=RF_19}
-C {sg13g2_pr/rhigh.sym} 2740 2300 0 0 {name=RF20 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2740 2270 0 1 {name=l127 lab=RF_19}
-C {lab_pin.sym} 2740 2330 0 1 {name=l128 lab=GT}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CF model=cap_cmim w=150e-6 l=150e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 1 {name=l129 lab=GT}
-C {lab_pin.sym} 1600 630 0 1 {name=l130 lab=VDDA}
-T {34 pF to VDDA, so the supply still tracks} 1640 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 2330 0 1 {name=l98 lab=GT}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CF1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 1 {name=l287 lab=GT}
+C {lab_pin.sym} 1600 630 0 1 {name=l288 lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1660 600 0 0 {name=CF2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1660 570 0 1 {name=l289 lab=GT}
+C {lab_pin.sym} 1660 630 0 1 {name=l290 lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1720 600 0 0 {name=CF3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1720 570 0 1 {name=l291 lab=GT}
+C {lab_pin.sym} 1720 630 0 1 {name=l292 lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1780 600 0 0 {name=CF4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 570 0 1 {name=l293 lab=GT}
+C {lab_pin.sym} 1780 630 0 1 {name=l294 lab=VDDA}
+T {four 30 um units, 5.4 pF to VDDA, so the supply still tracks} 1640 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 2500 0 0 {name=RK w=0.5e-6 l=485e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2470 0 1 {name=l131 lab=VBN1D}
 C {lab_pin.sym} 1600 2530 0 1 {name=l132 lab=VBN1}
@@ -225,42 +198,21 @@ T {1.6 MOhm, 8 kHz with the sink gates, low for their gate leakage} 1640 2490 0 
 C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RG1 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2670 0 1 {name=l133 lab=VBN2D}
 C {lab_pin.sym} 1600 2730 0 1 {name=l134 lab=RG_1}
-T {10 MOhm, 2.9 kHz with CG} 1640 2690 0 0 0.2 0.2 {}
+T {2.7 MOhm, 43 kHz with CG} 1640 2690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 2700 0 0 {name=RG2 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 2670 0 1 {name=l135 lab=RG_1}
 C {lab_pin.sym} 1660 2730 0 1 {name=l136 lab=RG_2}
 C {sg13g2_pr/rhigh.sym} 1720 2700 0 0 {name=RG3 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 2670 0 1 {name=l137 lab=RG_2}
-C {lab_pin.sym} 1720 2730 0 1 {name=l138 lab=RG_3}
-C {sg13g2_pr/rhigh.sym} 1780 2700 0 0 {name=RG4 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 2670 0 1 {name=l139 lab=RG_3}
-C {lab_pin.sym} 1780 2730 0 1 {name=l140 lab=RG_4}
-C {sg13g2_pr/rhigh.sym} 1840 2700 0 0 {name=RG5 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1840 2670 0 1 {name=l141 lab=RG_4}
-C {lab_pin.sym} 1840 2730 0 1 {name=l142 lab=RG_5}
-C {sg13g2_pr/rhigh.sym} 1900 2700 0 0 {name=RG6 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2670 0 1 {name=l143 lab=RG_5}
-C {lab_pin.sym} 1900 2730 0 1 {name=l144 lab=RG_6}
-C {sg13g2_pr/rhigh.sym} 1960 2700 0 0 {name=RG7 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1960 2670 0 1 {name=l145 lab=RG_6}
-C {lab_pin.sym} 1960 2730 0 1 {name=l146 lab=RG_7}
-C {sg13g2_pr/rhigh.sym} 2020 2700 0 0 {name=RG8 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2670 0 1 {name=l147 lab=RG_7}
-C {lab_pin.sym} 2020 2730 0 1 {name=l148 lab=RG_8}
-C {sg13g2_pr/rhigh.sym} 2080 2700 0 0 {name=RG9 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2080 2670 0 1 {name=l149 lab=RG_8}
-C {lab_pin.sym} 2080 2730 0 1 {name=l150 lab=RG_9}
-C {sg13g2_pr/rhigh.sym} 2140 2700 0 0 {name=RG10 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2140 2670 0 1 {name=l151 lab=RG_9}
-C {lab_pin.sym} 2140 2730 0 1 {name=l152 lab=VBN2}
-C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CG model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1720 2730 0 1 {name=l138 lab=VBN2}
+C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CG model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 1 {name=l153 lab=VBN2}
 C {lab_pin.sym} 2400 630 0 1 {name=l154 lab=VSSA}
-T {5.4 pF} 2440 590 0 0 0.2 0.2 {}
+T {1.35 pF} 2440 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 2900 0 0 {name=RS1 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2870 0 1 {name=l155 lab=GT}
 C {lab_pin.sym} 1600 2930 0 1 {name=l156 lab=RS_1}
-T {20 MOhm, 800 Hz with CS} 1640 2890 0 0 0.2 0.2 {}
+T {4.6 MOhm, 26 kHz with CS} 1640 2890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 2900 0 0 {name=RS2 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 2870 0 1 {name=l157 lab=RS_1}
 C {lab_pin.sym} 1660 2930 0 1 {name=l158 lab=RS_2}
@@ -272,56 +224,11 @@ C {lab_pin.sym} 1780 2870 0 1 {name=l161 lab=RS_3}
 C {lab_pin.sym} 1780 2930 0 1 {name=l162 lab=RS_4}
 C {sg13g2_pr/rhigh.sym} 1840 2900 0 0 {name=RS5 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1840 2870 0 1 {name=l163 lab=RS_4}
-C {lab_pin.sym} 1840 2930 0 1 {name=l164 lab=RS_5}
-C {sg13g2_pr/rhigh.sym} 1900 2900 0 0 {name=RS6 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2870 0 1 {name=l165 lab=RS_5}
-C {lab_pin.sym} 1900 2930 0 1 {name=l166 lab=RS_6}
-C {sg13g2_pr/rhigh.sym} 1960 2900 0 0 {name=RS7 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1960 2870 0 1 {name=l167 lab=RS_6}
-C {lab_pin.sym} 1960 2930 0 1 {name=l168 lab=RS_7}
-C {sg13g2_pr/rhigh.sym} 2020 2900 0 0 {name=RS8 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2870 0 1 {name=l169 lab=RS_7}
-C {lab_pin.sym} 2020 2930 0 1 {name=l170 lab=RS_8}
-C {sg13g2_pr/rhigh.sym} 2080 2900 0 0 {name=RS9 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2080 2870 0 1 {name=l171 lab=RS_8}
-C {lab_pin.sym} 2080 2930 0 1 {name=l172 lab=RS_9}
-C {sg13g2_pr/rhigh.sym} 2140 2900 0 0 {name=RS10 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2140 2870 0 1 {name=l173 lab=RS_9}
-C {lab_pin.sym} 2140 2930 0 1 {name=l174 lab=RS_10}
-C {sg13g2_pr/rhigh.sym} 2200 2900 0 0 {name=RS11 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 2870 0 1 {name=l175 lab=RS_10}
-C {lab_pin.sym} 2200 2930 0 1 {name=l176 lab=RS_11}
-C {sg13g2_pr/rhigh.sym} 2260 2900 0 0 {name=RS12 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2260 2870 0 1 {name=l177 lab=RS_11}
-C {lab_pin.sym} 2260 2930 0 1 {name=l178 lab=RS_12}
-C {sg13g2_pr/rhigh.sym} 2320 2900 0 0 {name=RS13 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2320 2870 0 1 {name=l179 lab=RS_12}
-C {lab_pin.sym} 2320 2930 0 1 {name=l180 lab=RS_13}
-C {sg13g2_pr/rhigh.sym} 2380 2900 0 0 {name=RS14 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 2870 0 1 {name=l181 lab=RS_13}
-C {lab_pin.sym} 2380 2930 0 1 {name=l182 lab=RS_14}
-C {sg13g2_pr/rhigh.sym} 2440 2900 0 0 {name=RS15 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2440 2870 0 1 {name=l183 lab=RS_14}
-C {lab_pin.sym} 2440 2930 0 1 {name=l184 lab=RS_15}
-C {sg13g2_pr/rhigh.sym} 2500 2900 0 0 {name=RS16 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 2870 0 1 {name=l185 lab=RS_15}
-C {lab_pin.sym} 2500 2930 0 1 {name=l186 lab=RS_16}
-C {sg13g2_pr/rhigh.sym} 2560 2900 0 0 {name=RS17 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2560 2870 0 1 {name=l187 lab=RS_16}
-C {lab_pin.sym} 2560 2930 0 1 {name=l188 lab=RS_17}
-C {sg13g2_pr/rhigh.sym} 2620 2900 0 0 {name=RS18 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2620 2870 0 1 {name=l189 lab=RS_17}
-C {lab_pin.sym} 2620 2930 0 1 {name=l190 lab=RS_18}
-C {sg13g2_pr/rhigh.sym} 2680 2900 0 0 {name=RS19 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2870 0 1 {name=l191 lab=RS_18}
-C {lab_pin.sym} 2680 2930 0 1 {name=l192 lab=RS_19}
-C {sg13g2_pr/rhigh.sym} 2740 2900 0 0 {name=RS20 w=0.5e-6 l=308.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2740 2870 0 1 {name=l193 lab=RS_19}
-C {lab_pin.sym} 2740 2930 0 1 {name=l194 lab=GS}
-C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CS model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1840 2930 0 1 {name=l164 lab=GS}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 1 {name=l195 lab=GS}
 C {lab_pin.sym} 2800 630 0 1 {name=l196 lab=VDDA}
-T {10 pF to VDDA} 2840 590 0 0 0.2 0.2 {}
+T {1.35 pF to VDDA} 2840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MSS l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l197 lab=TMB}
 C {lab_pin.sym} 3220 930 0 1 {name=l198 lab=GS}

@@ -16,12 +16,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-C {sg13g2_pr/rhigh.sym} 340 0 0 0 {name=RF w=0.5u l=308.75u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
-T {1 MOhm, filters bias noise} 300 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 340 0 0 0 {name=RF w=0.5u l=100u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {320 kOhm, filters bias noise, short so that NB settles within the start-up time} 300 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 340 30 0 1 {name=l6 lab=NB}
 C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CF w=44.67u l=44.67u m=1 model=cap_cmim spiceprefix=X}
-T {3 pF, corner near 50 kHz} 640 70 0 0 0.2 0.2 {}
+T {3 pF, corner near 160 kHz} 640 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -30 0 1 {name=l7 lab=NB}
 C {lab_pin.sym} 680 30 0 1 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=28u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}

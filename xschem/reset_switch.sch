@@ -120,6 +120,12 @@ C {lab_pin.sym} 2080 400 0 0 {name=l68 lab=RSTG}
 C {lab_pin.sym} 2120 430 0 1 {name=l69 lab=VSSA}
 C {lab_pin.sym} 2120 400 0 1 {name=l70 lab=VSSA}
 T {clamp on once S1 is off} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 400 0 0 {name=MG5N l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 370 0 1 {name=l135 lab=RSTGB}
+C {lab_pin.sym} 2500 400 0 0 {name=l136 lab=RSTGB}
+C {lab_pin.sym} 2540 430 0 1 {name=l137 lab=VREF1T}
+C {lab_pin.sym} 2540 400 0 1 {name=l138 lab=VSSA}
+T {replica of the dummies: holds their gates one Vgs above VREF1, not at VDDA, to cut their gate current} 2560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MG4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l71 lab=CLAMP}
 C {lab_pin.sym} -20 600 0 0 {name=l72 lab=RSTG}
@@ -184,14 +190,44 @@ C {lab_pin.sym} 1700 770 0 1 {name=l111 lab=VREF2}
 C {lab_pin.sym} 1660 800 0 0 {name=l112 lab=RSTF}
 C {lab_pin.sym} 1700 830 0 1 {name=l113 lab=VREF2T}
 C {lab_pin.sym} 1700 800 0 1 {name=l114 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CH1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 1 {name=l115 lab=VREF1}
-C {lab_pin.sym} 2100 830 0 1 {name=l116 lab=VSSA}
-T {6 pF hold: gate shot noise of the pair, 1/C} 2140 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CH2 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l117 lab=VREF2}
-C {lab_pin.sym} 0 1030 0 1 {name=l118 lab=VSSA}
-T {6 pF hold} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CH11 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 1 {name=l139 lab=VREF1}
+C {lab_pin.sym} 2100 830 0 1 {name=l140 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2160 800 0 0 {name=CH12 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2160 770 0 1 {name=l141 lab=VREF1}
+C {lab_pin.sym} 2160 830 0 1 {name=l142 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2220 800 0 0 {name=CH13 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 1 {name=l143 lab=VREF1}
+C {lab_pin.sym} 2220 830 0 1 {name=l144 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2280 800 0 0 {name=CH14 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2280 770 0 1 {name=l145 lab=VREF1}
+C {lab_pin.sym} 2280 830 0 1 {name=l146 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2340 800 0 0 {name=CH15 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 770 0 1 {name=l147 lab=VREF1}
+C {lab_pin.sym} 2340 830 0 1 {name=l148 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 2400 800 0 0 {name=CH16 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 770 0 1 {name=l149 lab=VREF1}
+C {lab_pin.sym} 2400 830 0 1 {name=l150 lab=VSSA}
+T {6 pF hold in six units: gate shot noise of the pair, 1/C} 2140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CH21 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l151 lab=VREF2}
+C {lab_pin.sym} 0 1030 0 1 {name=l152 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 60 1000 0 0 {name=CH22 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 60 970 0 1 {name=l153 lab=VREF2}
+C {lab_pin.sym} 60 1030 0 1 {name=l154 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 120 1000 0 0 {name=CH23 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 120 970 0 1 {name=l155 lab=VREF2}
+C {lab_pin.sym} 120 1030 0 1 {name=l156 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 180 1000 0 0 {name=CH24 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 180 970 0 1 {name=l157 lab=VREF2}
+C {lab_pin.sym} 180 1030 0 1 {name=l158 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 240 1000 0 0 {name=CH25 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 970 0 1 {name=l159 lab=VREF2}
+C {lab_pin.sym} 240 1030 0 1 {name=l160 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CH26 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 970 0 1 {name=l161 lab=VREF2}
+C {lab_pin.sym} 300 1030 0 1 {name=l162 lab=VSSA}
+T {6 pF hold in six units} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 1000 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l119 lab=RSTG}
 C {lab_pin.sym} 420 1030 0 1 {name=l120 lab=VSSA}
