@@ -6,11 +6,14 @@ CONFIG := signoff/dunlin.toml
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := csa_ota zp_network reset_switch deboost_ota bias test_array
+DRAWN := csa_ota zp_network reset_switch
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 CORNERS := typical slow fast
 CORNER ?= typical
 
-.PHONY: all deps sch rtl bench channel test signoff clean
+.PHONY: all deps sch rtl gds layout pex bench channel test signoff clean
 
 all: sch rtl
 
@@ -19,13 +22,37 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # NETLISTS
-sch: $(BLOCKS:%=build/sch/%.spice)
+# build/sch/subckt holds the same netlists with their .subckt line, for configurations that include them
+sch: $(BLOCKS:%=build/sch/%.spice) $(BLOCKS:%=build/sch/subckt/%.spice)
 
 build/sch/%.spice: xschem/%.sch
 	@mkdir -p build/sch $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/sch --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@
+
+build/sch/subckt/%.spice: xschem/%.sch
+	@mkdir -p build/sch/subckt $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/sch/subckt --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# LAYOUT
+# Each drawn block is one Magic script; rhigh_layers.py adds the implant and EXTBlock layers that
+# Magic leaves out of rhigh. DRC and LVS are the sign-off command's.
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
+	@mkdir -p build/gds
+	@rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+layout: sch gds
+	for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc || exit 1; done
+
+pex: sch gds
+	signoff extract $(CONFIG) $(DRAWN)
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/dunlin_seq.vvp
