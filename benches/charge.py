@@ -20,6 +20,11 @@ def main(mode):
         charges, steps = channel.train_steps(session, code)
         figures["inl_pct_fs"] = measure.inl_pct_fs(charges, steps, channel.FULL_SCALE_V)
         figures["full_scale_step_mv"] = 1e3 * steps[-1]
+    if mode == "match":
+        # Figures that only matching decides and no row samples: the Rz/Rp and Rp/R1 draw on the
+        # settled gain, and the input pair's offset on the rest level of VZ, which the headroom needs
+        figures["gain_mv_per_fc"] = 1e3 * channel.hit(session, code)[1] / (1e15 * channel.FULL_SCALE_C)
+        figures["vz_rest_offset_mv"] = 1e3 * channel.rest_offset(session)
     if mode in ("test", "match"):
         step = channel.test_step(session, code, plates=7)
         key = "gain_error_pct" if mode == "test" else "test_gain_error_pct"

@@ -81,6 +81,9 @@ def quiet(session):
     """
     if not hasattr(session, "quiet"):
         session.quiet = run(session, FINAL, code=4, q=0, train=0, plates=0, frame="100u")
+        session.quiet_time = session.quiet[0]
+        session.quiet_vz = session.vector("xdut.vz")
+        session.quiet_vref1 = session.vector("xdut.vref1")
     return session.quiet
 
 
@@ -97,6 +100,13 @@ def residue(session, code):
     """Signed settling residue of the 40 fC hit at CHECK, at one trim code."""
     time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
     return measure.residue_pct(time, out, BASELINE, CHECK, FINAL)
+
+
+def rest_offset(session):
+    """VZ less VREF1 at the baseline of the idle run, the input pair's offset with the pedestal, in volts."""
+    quiet(session)
+    time = session.quiet_time
+    return measure.at(time, session.quiet_vz, BASELINE) - measure.at(time, session.quiet_vref1, BASELINE)
 
 
 def hit(session, code):
