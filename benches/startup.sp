@@ -14,6 +14,10 @@ op
 let working_ua = -i(vdda)*1e6
 wrdata startup_op.txt working_ua
 
+* BIAS CURRENT INTO CSA_OTA, WHICH THE CORNERS SPREAD
+let ib_csa_ua = @n.xdut.xcore.xbias.xmc1.nsg13_lv_nmos[ids]*1e6
+print ib_csa_ua
+
 * FROM ZERO, VDDA RAMPED IN 1 US
 alterparam vstart=0
 alterparam tramp=1u

@@ -91,6 +91,79 @@ schematic runs named with them.
   with every sequencer output at 0 and no error. Fix: the compiled sequencer lives in build/rtl,
   and the frames bench fails unless it counts all sixteen SAMPLE strobes.
 
+## Revision for the drawn core
+
+The figures in this section come from the schematic, from `signoff sim` runs of single benches made
+while each change was tried. The sign-off figures of the revised design are in the README.
+
+- **Start-up took 19.8 us at the slow corner, against 20 us.** The supply current showed two causes.
+  During the bypass, the 5 uA from the bias block had to pull csa_ota's 44 pF of filter capacitance
+  down by 0.45 V, which took until about 10 us. Then the de-boost output mirror stayed low while its
+  1 MOhm, 3 pF gate filter settled with about 5 us. Fix: smaller filters in csa_ota (below) and a
+  320 kOhm filter resistor in deboost_ota (corner near 160 kHz). Start-up is now 7.0 us at slow,
+  4.0 us at typical and 2.0 us at fast, and 2.1 to 6.7 us at the crossings.
+- **csa_ota's bias filters were far larger than the noise needs.** They held about 37,000 um2 of
+  cap_cmim and 16 mm of rhigh. With the capacitors cut by six and the resistor strings by four, the
+  ENC moved from 261.5 to 262.7 e- at slow and 85 C, and from 271.4 to 272.5 e- at typical, because
+  the hold-side device already cancels most of the tail coupling. We keep the smaller filters: RF and
+  RS of five 308.5 um segments, RG of three, CF of four 30 um units, CS and CG of one each. csa_ota now
+  holds about 9,800 um2 of cap_cmim and 4.5 mm of rhigh. Sharing the filters with the bias block was
+  not tried, since the filters left are small beside the transistors.
+- **The frames bench at slow reached its operating point only through the transient fallback.**
+  The sequencer's outputs are 0 at the operating point, so the channel is not in reset there. The
+  holds then float, and the solution put the VREF1 hold at 0.69 V and VREF2 at 0.74 V. The first
+  frames carried the holds' recovery, and with the revised blocks code 1 read 4.6 % FS high. Fix:
+  the bench starts from power-up with no operating point (VDDA ramped in 1 us), the tester requests
+  reset for the first 10.6 us, and the sweep starts at 10.7 us. The worst error at slow is now
+  0.59 % FS and the log carries no convergence note.
+- **The half-size dummies sat at VDDA while the channel integrates.** A replica diode (MG5N,
+  0.15/12 um, from the dummy gates to the VREF1 tap, fed by the 0.15 uA pull-up) now holds the dummy
+  gates one Vgs above VREF1, 0.80 V at typical. The ENC at typical went from 272.5 to 266.1 e- (the
+  reset_switch share from about 56 to 19 e-), the idle drift from 2.0 to 1.3 mV over 6 us, and the
+  pedestal at VZ from 5.6 to 6.2 mV. A 0.15/4 um diode (0.69 V) gave 265.7 e- with a 7.1 mV pedestal.
+  A lower on-level for the switches themselves was tried with RSTG's high level held at 0.9 V by a
+  bench source: the pedestal at VZ fell to 2.9 mV, but the reset loop's margin at slow fell to
+  66.5 degrees and the level would need a regulated rail of its own. It is not kept, because the
+  pedestal is common to both samples and the correlated double sampling takes it out.
+- **zp_network's resistors are now equal units.** The unit is r = Ru/16 = 19.5 kOhm (0.5 x
+  5.925 um). R1 is 16 r, Rp 33 r, Rz 58 r with trim segments of 8, 4 and 2 r (3 % steps), and the
+  shunts 4 and 8 r. Rp/R1 moved from 29/14 to 33/16, which lowers the gain by 0.4 %. The Rp/4 shunt
+  is 8 r for 8.25 r, which moves OUT's reset level by about 6 mV.
+- **The rhigh units stalled the operating point at hot, fast corners.** With 133 units, ngspice
+  reported a singular matrix in the shunt strings, which dangle from VZ and OUT while the shunt
+  switches are open, and gmin and source stepping failed: the stability bench at the fast corner
+  (ff, 1.32 V, 85 C) and the start-up bench at ff, 1.08 V, 85 C lost their operating point. Fix: the
+  channel and core decks set starting guesses at the reset levels, and every configuration adds
+  1e15 Ohm from each node to ground (1 fA/V, against tens of pA of gate current at IN).
+- **The hold capacitors and csa_ota's large capacitors are 30 um units**, since Magic's cap_cmim
+  stops there: six 25.8 um units per hold, four 28.85 um units for the 5 pF compensation capacitor.
+
+## Crossings
+
+Each block's short benches ran once, outside CI, on the revised schematics at the crossings that the
+specification's ranges allow (configuration build/dev/crossings.toml, not committed; `signoff sim`
+for gain, stability, start-up, headroom, trim and test). Every row held where the bench ran.
+
+| crossing | gain mV/fC | INL % FS | settle % | test % | csa / de-boost PM deg | start-up us | VZ swing mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C, res and cap bcs | 11.12 | 0.116 | 0.012 | 0.57 | 69.7 / 73.3 | 3.6 | 640 |
+| ss, 1.32 V, -20 C, wcs | 9.25 | 0.104 | 0.112 | 1.53 | 83.3 / 81.7 | 6.7 | 857 |
+| ss, 1.08 V, 85 C, wcs | 9.20 | 0.094 | 0.042 | 1.05 | 76.9 / 76.6 | 4.6 | 561 |
+| ff, 1.08 V, 85 C, bcs | 11.09 | 0.110 | 0.001 | 0.38 | 69.2 / 66.0 | 2.1 | 560 |
+| ff, 1.08 V, 85 C, res and cap wcs | 9.21 | 0.093 | 0.028 | 1.06 | 79.2 / 75.8 | 3.6 | 594 |
+| ff, 1.32 V, 85 C, res and cap wcs | 9.23 | 0.093 | 0.008 | 1.30 | not found | 3.5 | 812 |
+
+- At ff, 1.32 V, 85 C with wcs passives the stability bench finds no operating point in the reset
+  state, even with the starting guesses and the shunt, so its margins are not measured there. The
+  same bench with the earlier, lumped zp_network found an operating point that was not the state
+  after reset. It stays open in signoff/pending.
+- At ff, 1.08 V, 85 C with bcs passives the trim search ends at code 0, the end of the range, with
+  a residue of 0.001 %. The range has no margin left at that crossing.
+- The bias current into csa_ota (start-up bench) is 2.63 uA at the slow corner, 5.06 uA at typical
+  and 10.19 uA at the fast corner, and 3.1 to 9.1 uA at the crossings. The two ends of the span are
+  the slow and fast corners, where every row is signed off in the channel, so csa_ota, deboost_ota
+  and reset_switch are shown working over the whole span there rather than in benches of their own.
+
 ## Tools
 
 - ngSpice_nospiceinit in the shared library crashes the process, and the library does not read the
@@ -110,18 +183,12 @@ either handled as said or still open.
   bench by up to 1.4 % FS at fast. Open for the model.
 - The bias block's output current spans 2.6 to 10.2 uA over the corners and crossings, while
   csa_ota's own robustness runs covered 3.5 to 7 uA. The whole-channel rows hold at the three
-  corners; the crossings are not run yet.
+  corners and at the crossings (see Crossings), except the one stability run that found no
+  operating point.
 - About 20 % of the IN swing appears on the VREF1 hold through the pair's gate capacitance, which
   adds to the gain loss. The gain bench measures the total loss (1.8 to 2.5 %).
 - The de-boost OTA gives 52 to 75 e- on its own, against 50 in the plan's budget.
 - The de-boost stage's feedback factor (0.47 in the plan) was not measured; its loop gain was.
 - csa_ota's IBIAS sensitivity is 1.09 uV/nA at 1 kHz at the fast corner, against under 1 elsewhere.
-- csa_ota now holds about 37,000 um2 of cap_cmim and 16 mm of rhigh, mostly bias filters. The
-  layout will have to place them.
-- The start-up row is met at the slow corner by 1 % (19.8 us against 20 us).
-- At the slow corner the frames bench's operating point converges only through ngspice's
-  transient fallback (gmin stepping fails, source stepping then a transient op finish it); the
-  other corners and the other benches at slow converge directly. The cause is not found yet. The
-  first frame, a reset in normal mode, sets the channel's state before any sample is read.
 - Two signoff runs started together in one checkout can simulate a stale netlist. Runs here are
   made one after another.
