@@ -90,3 +90,39 @@ and no limit was eased. Where a case was met again in simulation, the table says
      - TESTL = 0.30 V and TESTH = 0.70 V (each within 50 mV) in the port table, used by every
        bench. The plate inverters run from these rails.
      - test and frames benches at every corner.
+   * - Start-up at the slow corner took 19.8 us against 20 us, a 1 % margin that layout would eat.
+     - medium
+     - csa_ota's bias filters are six times smaller in capacitance and four times shorter in
+       resistance, and the de-boost mirror filter is 320 kOhm. Start-up is at most 7.0 us at the
+       corners and 6.7 us at the crossings. The ENC moved by about 1 e-.
+     - startup bench at every corner; the crossing runs in the design notes.
+   * - At the slow corner the frames bench found its operating point only through ngspice's
+       transient fallback: the sequencer's outputs are 0 there, so the holds float.
+     - medium
+     - The frames bench starts from power-up with no operating point, with reset requested for the
+       first 10.6 us; the sweep starts at 10.7 us.
+     - frames bench at every corner, whose logs carry no convergence note.
+   * - The bias current spans 2.6 to 10.2 uA over the corners, while csa_ota was proven from 3.5
+       to 7 uA.
+     - medium
+     - The spread is that of a constant-gm bias on rhigh and is kept, since gm1 R1 must track. The
+       ends of the span are the slow and fast corners, where every row is met in the channel.
+     - startup bench, which prints the bias current; every row at slow and fast.
+   * - csa_ota held about 37,000 um2 of cap_cmim and 16 mm of rhigh in bias filters, more than
+       the rest of the channel.
+     - low
+     - Cut to about 9,800 um2 and 4.5 mm at a cost of about 1 e- of ENC, before drawing.
+     - noise bench at slow and 85 C and at typical.
+   * - The half-size dummies sat with about 0.9 V across their oxide while the channel integrates,
+       which cost about 60 e- of gate shot noise and doubled the idle drift.
+     - medium
+     - A replica diode holds the dummy gates one Vgs above VREF1. A lower on-level for the
+       switches was tried and not kept (design notes).
+     - noise bench (the reset_switch share), gain bench (idle drift and pedestal).
+   * - With zp_network's resistors as 133 equal units, ngspice found no operating point at fast,
+       hot corners (singular matrix in the dangling shunt strings).
+     - medium
+     - Starting guesses at the reset levels in the channel and core decks, and 1e15 Ohm from each
+       node to ground in every configuration.
+     - stability bench at the fast corner; crossing runs. One crossing (ff, 1.32 V, 85 C, wcs
+       passives) still finds no reset-state operating point and is listed as pending.
