@@ -131,13 +131,13 @@ C {lab_pin.sym} 20 630 0 1 {name=l71 lab=CLAMP}
 C {lab_pin.sym} -20 600 0 0 {name=l72 lab=RSTG}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l74 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MS1A l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MS1A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 570 0 1 {name=l75 lab=IN}
 C {lab_pin.sym} 400 600 0 0 {name=l76 lab=RSTG}
 C {lab_pin.sym} 440 630 0 1 {name=l77 lab=X1}
 C {lab_pin.sym} 440 600 0 1 {name=l78 lab=VSSA}
 T {S1 in two halves, Ron 1.4 k at slow} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MS1B l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MS1B l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l79 lab=X1}
 C {lab_pin.sym} 820 600 0 0 {name=l80 lab=RSTG}
 C {lab_pin.sym} 860 630 0 1 {name=l81 lab=VZ}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1660 600 0 0 {name=l88 lab=RSTGB}
 C {lab_pin.sym} 1700 630 0 1 {name=l89 lab=IN}
 C {lab_pin.sym} 1700 600 0 1 {name=l90 lab=VSSA}
 T {half-size dummy} 1720 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l91 lab=MID}
 C {lab_pin.sym} 2080 600 0 0 {name=l92 lab=RSTG}
 C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=VZ}
@@ -228,27 +228,3 @@ C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CH26 model=cap_cmim w=25.8u l=25.8
 C {lab_pin.sym} 300 970 0 1 {name=l161 lab=VREF2}
 C {lab_pin.sym} 300 1030 0 1 {name=l162 lab=VSSA}
 T {6 pF hold in six units} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1000 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l119 lab=RSTG}
-C {lab_pin.sym} 420 1030 0 1 {name=l120 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 840 1000 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 970 0 1 {name=l121 lab=RSTGB}
-C {lab_pin.sym} 840 1030 0 1 {name=l122 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1260 1000 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 970 0 1 {name=l123 lab=X1}
-C {lab_pin.sym} 1260 1030 0 1 {name=l124 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1680 1000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 970 0 1 {name=l125 lab=RSTF}
-C {lab_pin.sym} 1680 1030 0 1 {name=l126 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 1 {name=l127 lab=IN}
-C {lab_pin.sym} 2100 1030 0 1 {name=l128 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l129 lab=VREF1}
-C {lab_pin.sym} 0 1230 0 1 {name=l130 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l131 lab=VREF2}
-C {lab_pin.sym} 420 1230 0 1 {name=l132 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 1 {name=l133 lab=VL}
-C {lab_pin.sym} 840 1230 0 1 {name=l134 lab=VSSA}
