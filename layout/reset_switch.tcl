@@ -101,7 +101,8 @@ set yP 15.5
 set yH 22.0
 
 # SWITCH ROW
-# S1 is one diffusion VZ B X1 A IN D IN A X1 B VZ, so the dummy D shares both IN columns of its switch
+# S1 is one diffusion VZ B X1 A IN D IN A X1 B VZ and S2 is VZ S MID D MID S VZ, so each dummy D
+# shares both IN or MID columns of its switch
 mos ms1c nmos 33.0 $yS 0.5 0.13 1 top
 mos s1 nmos 37.0 $yS 2 0.13 5 top
 mos s2 nmos 41.0 $yS 0.5 0.13 3 top
