@@ -13,7 +13,7 @@ BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b 
 CORNERS := typical slow fast
 CORNER ?= typical
 
-.PHONY: all deps sch rtl gds layout pex bench channel test signoff clean
+.PHONY: all deps sch rtl gds layout pex pictures bench channel test signoff clean
 
 all: sch rtl
 
@@ -53,6 +53,11 @@ layout: sch gds
 
 pex: sch gds
 	signoff extract $(CONFIG) $(DRAWN)
+
+# PICTURES OF THE DRAWN BLOCKS FOR THE DATASHEET (committed)
+pictures: gds
+	@mkdir -p doc/pictures
+	for block in $(DRAWN); do klayout -zz -r layout/picture.py -rd gds=build/gds/$$block.gds -rd png=doc/pictures/$$block.png || exit 1; done
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/dunlin_seq.vvp
