@@ -36,7 +36,7 @@ meas tran vz_signal find v(xdut.vz) at=8.9u
 let mv_per_fc = ((out_base - out_signal) - (tran1.idle_base - tran1.idle_signal))*1e3/20
 let vz_mv_per_fc = ((vz_signal - vz_base) - (tran1.idle_vz_signal - tran1.idle_vz_base))*1e3/20
 let cf_ff = abs(cf_current)/1e7*1e15
-let ideal_mv_per_fc = (33/16)/cf_ff*1e3
+let ideal_mv_per_fc = (34/16)/cf_ff*1e3
 let loss_pct = 100*(1 - mv_per_fc/ideal_mv_per_fc)
 let idle_drift_mv = (tran1.idle_signal - tran1.idle_base)*1e3
 

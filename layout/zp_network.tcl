@@ -58,8 +58,8 @@ proc port_label {name layer x y} {
 }
 
 # RESISTOR ROW
-# One row of 137 rhigh units, mirror-symmetric about the centre unit (index 68), so every
-# string has its centroid on the centre. Z is Rz, a b c its trim segments RT2 RT1 RT0,
+# One row of 140 rhigh units, mirror-symmetric about its centre (between indices 69 and 70), so
+# every string has its centroid on the centre. Z is Rz, a b c its trim segments RT2 RT1 RT0,
 # R is R1, P is Rp, s t the reset shunts RS1 RS2, D a dummy tied to VSSA.
 # Big strings are interleaved in pairs over the outer part, trims and shunts sit round the centre.
 
@@ -68,16 +68,16 @@ set row_y 38.0
 set pitch 0.98
 set vssa_y 23.1   ;# VSSA line under the row
 set vdda_y 4.8    ;# VDDA line under the switches
-set outer "ZZPPZZRRZZPPZZZZPPZZRRZZPPZZPPZZRRZZPPZZZZPPZZRRZZPPZ"
+set outer "ZZPPZZRRZZPPZZZZPPZZRRZZPPZZPPZZRRZZPPZZZZPPZZRRZZPPZPZ"
 set inner "tatsatbatsabc"
 set half "$outer$inner"
-set row "DD${half}P[string reverse $half]DD"
+set row "DD${half}[string reverse $half]DD"
 
 place sg13g2::rhigh resistors $row_x $row_y w 0.5 l 5.925 nx [string length $row] bar 0 guard 0 vias 0
 
 proc unit_x {index} {
     global row_x pitch
-    return [expr {$row_x + ($index - 68) * $pitch}]
+    return [expr {$row_x + ($index - 69.5) * $pitch}]
 }
 
 # Channel tracks on Metal2 above (top) and below (bottom) the row, one per string or end net
@@ -136,7 +136,7 @@ set strings {
 }
 set string_track {Z 0 P 1 R 2 a 3 t 4 b 5 s 6 c 7}
 set net_track {
-    top {NZ2 8 MID 8 VG 9 VZ 9}
+    top {NZ2 8 MID 8 VG 9 VZ 9 OUT 10}
     bottom {NZ2 8 NZ1 9 NZ0 10 VZ 11 SH1 12 SH2 13 OUT 14}
 }
 
@@ -168,11 +168,11 @@ dict for {letter spec} $strings {
 }
 
 # Dummies at both ends, heads tied to a substrate tap
-foreach {first tap_x} {0 11.5 135 148.5} {
+foreach {first tap_x} {0 10.0 138 150.0} {
     foreach side {top bottom} {
         strap $first $side
     }
-    set near [expr {$first == 0 ? 0 : 136}]
+    set near [expr {$first == 0 ? 0 : 139}]
     foreach y1 [list [expr {$row_y + 3.06}] [expr {$row_y - 3.35}]] {
         rect m1 [expr {min($tap_x, [unit_x $near])}] $y1 [expr {max($tap_x, [unit_x $near])}] [expr {$y1 + 0.29}]
     }
@@ -268,13 +268,13 @@ tap nsd nsc $tap_x [expr {$pmos_y - 2.0}] [expr {$pmos_y + 2.0}]
 rect m1 [expr {$tap_x - 0.15}] [expr {$vdda_y - 0.2}] [expr {$tap_x + 0.15}] $pmos_y
 pad via1 $tap_x $vdda_y 0.1
 rect m2 [expr {$tap_x - 0.2}] [expr {$vdda_y - 0.2}] 89.45 [expr {$vdda_y + 0.2}]
-rect m2 6.8 [expr {$vssa_y - 0.2}] 148.7 [expr {$vssa_y + 0.2}]
+rect m2 6.8 [expr {$vssa_y - 0.2}] 150.3 [expr {$vssa_y + 0.2}]
 
 # END NETS OF THE ROW
 # NZ2 turns round the left end on Metal3. VZ, OUT and MID rise at the right end to the capacitor
 # array, VG through a stack under its column 1.
 
-set exit_nz2 9.0
+set exit_nz2 8.0
 set cap_x0 81.5
 set cap_y0 56.74
 set cap_pitch 5.44
@@ -290,6 +290,7 @@ dict lappend ends "top MID" x$trunk_mid
 dict lappend ends "top VZ" x$trunk_vz
 dict lappend ends "bottom VZ" x$trunk_vz
 dict lappend ends "bottom OUT" x$trunk_out
+dict lappend ends "top OUT" x$trunk_out
 dict lappend ends "top VG" x[cap_x 1]
 
 dict for {key points} $ends {
@@ -321,7 +322,7 @@ rect m7 [expr {[cap_x 1] - 1.32}] [expr {[track_y top 9] - 1.1}] [expr {[cap_x 1
 #   F Cf (MID over IN)   Z Cz (MID over VZ)   1 C1 (VG over VZ)   p Cp (VG over OUT)   D dummy
 
 set cap_map {
-    1p1p1p1p1p1D
+    1p1p1p1p1p11
     p1p1p1p1p1p1
     1p1p1p1p1p1p
     p1p1p1p1p1p1
@@ -332,7 +333,7 @@ set cap_map {
     1p1p1p1p1p1p
     p1p1p1p1p1p1
     1p1p1p1p1p1p
-    D1p1p1p1p1p1
+    11p1p1p1p1p1
 }
 proc cap_type {line column} {
     global cap_map
@@ -352,12 +353,10 @@ proc channel_track_y {channel} {
     expr {[channel_y $channel] + [dict get $shift $channel]}
 }
 
-# Ring dummies' bottom plates merged into a VSSA band; the core dummies join it by a bridge
+# Ring dummies' bottom plates merged into a VSSA band
 rect m5 [expr {[cap_x -1] - 3.62}] [expr {[cap_y -1] - 2.72}] [expr {[cap_x 12] + 2.72}] [expr {[cap_y 12] + 2.72}]
 box [um [expr {[cap_x -1] + 2.12}]] [um [expr {[cap_y -1] + 2.12}]] [um [expr {[cap_x 12] - 2.12}]] [um [expr {[cap_y 12] - 2.12}]]
 erase m5
-rect m5 [expr {[cap_x 0] - 1.0}] [expr {[cap_y -1] + 2.0}] [expr {[cap_x 0] + 1.0}] [expr {[cap_y 0] - 2.0}]
-rect m5 [expr {[cap_x 11] - 1.0}] [expr {[cap_y 11] + 2.0}] [expr {[cap_x 11] + 1.0}] [expr {[cap_y 12] - 2.0}]
 
 # Shield ladder on VSSA round rows 5 and 6 (Cf and Cz): Metal5 along channels 5 and 7, rungs between
 # the columns, so that no IN plate faces a VZ or OUT plate
@@ -444,6 +443,7 @@ rect m3 [expr {$trunk_out - 0.15}] [track_y bottom [dict get $net_track bottom O
 stack $trunk_vz [track_y top 9] 2 3
 stack $trunk_vz [track_y bottom [dict get $net_track bottom VZ]] 2 3
 stack $trunk_out [track_y bottom [dict get $net_track bottom OUT]] 2 3
+stack $trunk_out [track_y top [dict get $net_track top OUT]] 2 3
 
 # Top plates: TopMetal1 strips along each run of one net in a row
 for {set line 0} {$line < 12} {incr line} {
@@ -489,8 +489,6 @@ foreach line {-1 12} {
 foreach column {-1 12} {
     rect m6 [expr {[cap_x $column] - 1.32}] [expr {[cap_y -1] - 1.32}] [expr {[cap_x $column] + 1.32}] [expr {[cap_y 12] + 1.32}]
 }
-rect m6 [expr {[cap_x 0] - 1.32}] [cap_y -1] [expr {[cap_x 0] + 1.32}] [cap_y 0]
-rect m6 [expr {[cap_x 11] - 1.32}] [cap_y 11] [expr {[cap_x 11] + 1.32}] [cap_y 12]
 foreach line {3 8} {
     set x [expr {[cap_x -1] - 3.01}]
     rect m6 [expr {$x - 0.63}] [expr {[cap_y $line] - 0.82}] [expr {[cap_x -1] - 1.0}] [expr {[cap_y $line] + 0.82}]
