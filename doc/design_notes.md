@@ -135,6 +135,19 @@ while each change was tried. The sign-off figures of the revised design are in t
   (ff, 1.32 V, 85 C) and the start-up bench at ff, 1.08 V, 85 C lost their operating point. Fix: the
   channel and core decks set starting guesses at the reset levels, and every configuration adds
   1e15 Ohm from each node to ground (1 fA/V, against tens of pA of gate current at IN).
+- **The drawn zp_network lost 3.5 % of gain.** The extracted block puts 5.2 fF from IN to MID and
+  1.5 fF from IN to VZ across Cf, and Magic's extraction adds about 0.27 fF across every MIM unit
+  on top of the model's own capacitance (1.9 % on Cf). With the first layout the gain read 9.75 mV/fC
+  at typical and 8.93 at slow, and the frames bench at typical missed its row at 2.42 % FS, since
+  every test step came out short. Fix: Rp is 34 r (Rp/R1 = 2.125), Rz 60 r plus the 8 r segment, and
+  C1 60 Cu, which fills the 12 x 12 core of the capacitor array with no dummies inside it. The
+  resistor row has 140 units, mirror-symmetric with no centre unit. The gain is now 9.20, 10.05 and
+  11.02 mV/fC at slow, typical and fast, and the frames bench at typical reads 0.49 % FS (`signoff
+  sim`, zp_network and reset_switch extracted, csa_ota schematic).
+- **The extracted rhigh bodies slowed every operating point.** Magic leaves each resistor body as a
+  node held only by capacitance, and signoff ties it to ground through 1e15 Ohm, below ngspice's
+  default pivot tolerance. The gain bench took 17 minutes at fast. Every configuration now sets
+  pivtol=1e-20, and the bench takes 24 s.
 - **The hold capacitors and csa_ota's large capacitors are 30 um units**, since Magic's cap_cmim
   stops there: six 25.8 um units per hold, four 28.85 um units for the 5 pF compensation capacitor.
 
