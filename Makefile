@@ -15,7 +15,7 @@ CORNER ?= typical
 
 .PHONY: all deps sch rtl gds layout pex pictures bench channel test signoff clean
 
-all: sch rtl
+all: sch rtl gds
 
 # PYTHON PACKAGES
 deps:
@@ -67,20 +67,20 @@ build/rtl/dunlin_seq.vvp: rtl/dunlin_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ONE BENCH AT ONE CORNER
-bench: sch rtl
+bench: sch rtl gds
 	@test -n "$(B)" || { echo "give a bench: make bench B=NAME [CORNER=typical|slow|fast]"; exit 2; }
 	@echo " $(BENCHES) " | grep -q " $(B) " || { echo "unknown bench '$(B)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
 # THE WHOLE CHANNEL AT TYPICAL
-channel: sch rtl
+channel: sch rtl gds
 	signoff sim $(CONFIG) frames --corner typical
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sch rtl
+signoff: sch rtl gds
 	signoff run $(CONFIG)
 
 clean:

@@ -88,7 +88,7 @@ at 25, injection at 30 and the signal SAMPLE at 50.
 ## Using it
 
 The project needs these tools on PATH: xschem, ngspice 45 with its shared library and the XSPICE
-d_cosim model, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command of this workplace,
+d_cosim model, Icarus Verilog, Magic, KLayout (its Python module too), Python 3.11, and `signoff`, the sign-off command of this workplace,
 which judges every bench against the locked limits. Only a run whose last line is SIGNOFF PASS is
 signed off. The kit is found under PDK_ROOT (ihp-sg13g2).
 
@@ -103,11 +103,15 @@ Other targets:
 |---|---|
 | `make sch` | netlists the xschem leaf cells into build/sch |
 | `make rtl` | compiles dunlin_seq for d_cosim into build/rtl |
+| `make gds` | draws csa_ota, zp_network and reset_switch from their Magic scripts into build/gds |
+| `make layout` | draws the core and runs the kit's DRC on each block |
+| `make pex` | runs LVS and writes the extracted netlists (capacitance only) into build/extracted |
+| `make pictures` | draws doc/pictures/BLOCK.png of each drawn block from its GDS (generated, committed) |
 | `make bench B=gain CORNER=slow` | one bench at one corner (corners typical, slow, fast) |
 | `make signoff` | the whole sign-off run |
 
-CI runs `.ci/run`: it installs what it uses, builds the netlists and the sequencer, runs
-`make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending,
+CI runs `.ci/run`: it installs what it uses, builds the netlists, the sequencer and the drawn
+core, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending,
 the list of what is not met or not built yet.
 
 ## Where things are
@@ -115,10 +119,11 @@ the list of what is not met or not built yet.
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells: csa_ota, zp_network, reset_switch, deboost_ota, bias, test_array |
+| layout/ | one Magic script per drawn block, the rhigh layer fix-up and the picture script |
 | spice/ | the top level, dunlin_channel and dunlin_core |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and the command benches, with their shared harness |
 | dunlin/ | measurement code behind the benches |
-| tests/ | unit tests; inputs written here are in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| tests/ | unit tests; inputs written here are in tests/cases, planted faults in tests/faults |
+| signoff/ | the channel configuration, one analog configuration per drawn block, the locked limits and the pending list |
+| doc/ | design notes, the design review, the layout notes of each drawn block and the layout pictures |
