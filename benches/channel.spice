@@ -14,4 +14,4 @@ xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 dunlin
 * Starting guesses at the reset levels. From a zero guess ngspice finds no operating point at some
 * fast, hot corners, where the long strings of rhigh units in zp_network stall its iteration.
 .nodeset v(in)=0.28 v(xdut.vz)=0.28 v(xdut.xcore.mid)=0.28 v(xdut.xcore.vg)=0.4 v(out)=0.6
-.nodeset v(xdut.vref1)=0.28 v(xdut.vref2)=0.4
+.nodeset v(xdut.vref1)=0.28 v(xdut.vref2)=0.4 v(xdut.xcore.sh1)=0.4 v(xdut.xcore.sh2)=0.4
