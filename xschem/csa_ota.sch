@@ -324,49 +324,3 @@ C {sg13g2_pr/cap_cmim.sym} 2400 1900 0 0 {name=CB model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 2400 1870 0 1 {name=l255 lab=VBNO}
 C {lab_pin.sym} 2400 1930 0 1 {name=l256 lab=VSSA}
 T {1 pF keeps the booster below the reset crossover} 2440 1890 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} -400 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 770 0 1 {name=l257 lab=INN}
-C {lab_pin.sym} -400 830 0 1 {name=l258 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} -280 800 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -280 770 0 1 {name=l259 lab=INP}
-C {lab_pin.sym} -280 830 0 1 {name=l260 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} -160 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -160 770 0 1 {name=l261 lab=OUT}
-C {lab_pin.sym} -160 830 0 1 {name=l262 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} -40 800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -40 770 0 1 {name=l263 lab=IBIAS}
-C {lab_pin.sym} -40 830 0 1 {name=l264 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 80 800 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 80 770 0 1 {name=l265 lab=TAIL}
-C {lab_pin.sym} 80 830 0 1 {name=l266 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 1 {name=l267 lab=FX}
-C {lab_pin.sym} 200 830 0 1 {name=l268 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 320 800 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l269 lab=FO}
-C {lab_pin.sym} 320 830 0 1 {name=l270 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 440 800 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 440 770 0 1 {name=l271 lab=X}
-C {lab_pin.sym} 440 830 0 1 {name=l272 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 560 800 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 560 770 0 1 {name=l273 lab=GT}
-C {lab_pin.sym} 560 830 0 1 {name=l274 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 680 800 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 680 770 0 1 {name=l275 lab=GS}
-C {lab_pin.sym} 680 830 0 1 {name=l276 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l277 lab=VBN1}
-C {lab_pin.sym} 800 830 0 1 {name=l278 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 920 800 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l279 lab=VBN2}
-C {lab_pin.sym} 920 830 0 1 {name=l280 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 1 {name=l281 lab=VBP2}
-C {lab_pin.sym} 1040 830 0 1 {name=l282 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1160 800 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1160 770 0 1 {name=l283 lab=TM}
-C {lab_pin.sym} 1160 830 0 1 {name=l284 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1280 800 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l285 lab=TMB}
-C {lab_pin.sym} 1280 830 0 1 {name=l286 lab=VSSA}
