@@ -44,8 +44,10 @@ gds: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
 	@mkdir -p build/gds
 	@rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
-	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat build/gds/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+	@# Magic goes on after a Tcl error in a generator and writes an empty cell, so its log is read
+	@! grep -n -i -E 'error|wrong # args' build/gds/$*.log || { rm -f $@; echo "magic reported errors for $*, see build/gds/$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 layout: sch gds
