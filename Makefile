@@ -53,8 +53,15 @@ build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
 layout: sch gds
 	for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc || exit 1; done
 
-pex: sch gds
+# csa_ota is simulated from Magic's netlist with each transistor's fingers merged: signoff extract
+# writes Magic's own when csa_ota_netlist is empty, and merge_fingers.py writes the one that the
+# configurations name. The last line runs the match of all three blocks and writes their netlists.
+pex: sch gds build/extracted/csa_ota.merged.spice
 	signoff extract $(CONFIG) $(DRAWN)
+
+build/extracted/csa_ota.merged.spice: build/gds/csa_ota.gds build/sch/csa_ota.spice layout/merge_fingers.py
+	signoff extract $(CONFIG) csa_ota -D csa_ota_netlist= --to build/extracted/magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/csa_ota.spice $@
 
 # PICTURES OF THE DRAWN BLOCKS FOR THE DATASHEET (committed)
 pictures: gds
@@ -69,20 +76,20 @@ build/rtl/dunlin_seq.vvp: rtl/dunlin_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ONE BENCH AT ONE CORNER
-bench: sch rtl gds
+bench: sch rtl gds build/extracted/csa_ota.merged.spice
 	@test -n "$(B)" || { echo "give a bench: make bench B=NAME [CORNER=typical|slow|fast]"; exit 2; }
 	@echo " $(BENCHES) " | grep -q " $(B) " || { echo "unknown bench '$(B)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
 # THE WHOLE CHANNEL AT TYPICAL
-channel: sch rtl gds
+channel: sch rtl gds build/extracted/csa_ota.merged.spice
 	signoff sim $(CONFIG) frames --corner typical
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sch rtl gds
+signoff: sch rtl gds build/extracted/csa_ota.merged.spice
 	signoff run $(CONFIG)
 
 clean:

@@ -11,7 +11,6 @@ xbrst rst rst_src vddd 0 sg13g2_buf_1
 
 xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 dunlin_channel
 
-* Starting guesses at the reset levels. From a zero guess ngspice finds no operating point at some
-* fast, hot corners, where the long strings of rhigh units in zp_network stall its iteration.
-.nodeset v(in)=0.28 v(xdut.vz)=0.28 v(xdut.xcore.mid)=0.28 v(xdut.xcore.vg)=0.4 v(out)=0.6
-.nodeset v(xdut.vref1)=0.28 v(xdut.vref2)=0.4 v(xdut.xcore.sh1)=0.4 v(xdut.xcore.sh2)=0.4
+* No .nodeset: with the drawn core, starting guesses send ngspice's gmin stepping astray (at ff,
+* 1.32 V, 85 C it then fails and the transient fallback lands on a latched state), while from a zero
+* guess dynamic gmin stepping finds the operating point directly at every corner.

@@ -12,9 +12,7 @@ xbrst rst rst_src vddd 0 sg13g2_buf_1
 
 xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 csaout vz debout vref1 vref2 vref1t vref2t dunlin_core
 
-* Starting guesses at the reset levels, as in channel.spice
-.nodeset v(in)=0.28 v(vz)=0.28 v(xdut.mid)=0.28 v(xdut.vg)=0.4 v(out)=0.6 v(vref1)=0.28 v(vref2)=0.4
-.nodeset v(xdut.sh1)=0.4 v(xdut.sh2)=0.4
+* No .nodeset, as in channel.spice.
 
 * LOOP PROBES
 * Series voltage and shunt current injection on the load side of each amplifier's output.

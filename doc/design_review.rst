@@ -122,7 +122,25 @@ and no limit was eased. Where a case was met again in simulation, the table says
    * - With zp_network's resistors as 133 equal units, ngspice found no operating point at fast,
        hot corners (singular matrix in the dangling shunt strings).
      - medium
-     - Starting guesses at the reset levels in the channel and core decks, and 1e15 Ohm from each
-       node to ground in every configuration.
-     - stability bench at the fast corner; crossing runs. One crossing (ff, 1.32 V, 85 C, wcs
-       passives) still finds no reset-state operating point and is listed as pending.
+     - First starting guesses at the reset levels and 1e15 Ohm from each node to ground. With the
+       drawn core those failed by chance (next row); every configuration now sets 1e12 Ohm from
+       each node with the default pivot tolerance and a relative threshold of 1e-2, and the decks
+       set no starting guesses.
+     - stability and start-up benches at every corner, whose logs carry no convergence note;
+       crossing runs in the design notes.
+   * - With csa_ota extracted, the reset-state operating point of the stability bench failed at
+       typical and fast, and the power bench's transient fallback found a wrong state (268 uW
+       against 405).
+     - high
+     - Open at its cause. The failures move with edits that carry no DC current, and the iterates
+       diverge past 1e10 V on the way to a solution that exists. Kept: 1e12 Ohm per node (1 pA/V)
+       with the default pivot tolerance, no starting guesses, and options chosen per configuration
+       so that each of its runs converges; on perturbed copies at ff, 1.32 V, 85 C no option set
+       tried converged in every copy (design notes).
+     - every bench at every corner in the sign-off run; its logs carry no convergence note.
+   * - CI time: Magic writes each transistor finger as a device, 269 in csa_ota for 35, and the
+       channel's spec check took 18 minutes on 8 cores.
+     - medium
+     - make pex merges parallel fingers into one instance (m = finger count) with every parasitic
+       capacitor kept, and the configurations name that netlist; the gain moves by 0.02 %.
+     - the spec check's time in the sign-off run, recorded in the README.

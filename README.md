@@ -105,13 +105,13 @@ Other targets:
 | `make rtl` | compiles dunlin_seq for d_cosim into build/rtl |
 | `make gds` | draws csa_ota, zp_network and reset_switch from their Magic scripts into build/gds |
 | `make layout` | draws the core and runs the kit's DRC on each block |
-| `make pex` | runs LVS and writes the extracted netlists (capacitance only) into build/extracted |
+| `make pex` | runs LVS and writes the extracted netlists (capacitance only) into build/extracted; csa_ota's with its transistor fingers merged (layout/merge_fingers.py), which is the one simulated |
 | `make pictures` | draws doc/pictures/BLOCK.png of each drawn block from its GDS (generated, committed) |
 | `make bench B=gain CORNER=slow` | one bench at one corner (corners typical, slow, fast) |
 | `make signoff` | the whole sign-off run |
 
 CI runs `.ci/run`: it installs what it uses, builds the netlists, the sequencer and the drawn
-core, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending,
+core and its extracted netlists, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending,
 the list of what is not met or not built yet.
 
 ## Where things are
@@ -119,7 +119,7 @@ the list of what is not met or not built yet.
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells: csa_ota, zp_network, reset_switch, deboost_ota, bias, test_array |
-| layout/ | one Magic script per drawn block, the rhigh layer fix-up and the picture script |
+| layout/ | one Magic script per drawn block, the rhigh layer fix-up, the finger merge of csa_ota's extracted netlist and the picture script |
 | spice/ | the top level, dunlin_channel and dunlin_core |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and the command benches, with their shared harness |

@@ -132,9 +132,9 @@ while each change was tried. The sign-off figures of the revised design are in t
 - **The rhigh units stalled the operating point at hot, fast corners.** With 133 units, ngspice
   reported a singular matrix in the shunt strings, which dangle from VZ and OUT while the shunt
   switches are open, and gmin and source stepping failed: the stability bench at the fast corner
-  (ff, 1.32 V, 85 C) and the start-up bench at ff, 1.08 V, 85 C lost their operating point. Fix: the
-  channel and core decks set starting guesses at the reset levels, and every configuration adds
-  1e15 Ohm from each node to ground (1 fA/V, against tens of pA of gate current at IN).
+  (ff, 1.32 V, 85 C) and the start-up bench at ff, 1.08 V, 85 C lost their operating point. Fix at
+  the time: starting guesses at the reset levels in the channel and core decks, and 1e15 Ohm from
+  each node to ground. Both were replaced once the core was drawn (below).
 - **The drawn zp_network lost 3.5 % of gain.** The extracted block puts 5.2 fF from IN to MID and
   1.5 fF from IN to VZ across Cf, and Magic's extraction adds about 0.27 fF across every MIM unit
   on top of the model's own capacitance (1.9 % on Cf). With the first layout the gain read 9.75 mV/fC
@@ -146,16 +146,59 @@ while each change was tried. The sign-off figures of the revised design are in t
   sim`, zp_network and reset_switch extracted, csa_ota schematic).
 - **The extracted rhigh bodies slowed every operating point.** Magic leaves each resistor body as a
   node held only by capacitance, and signoff ties it to ground through 1e15 Ohm, below ngspice's
-  default pivot tolerance. The gain bench took 17 minutes at fast. Every configuration now sets
-  pivtol=1e-20, and the bench takes 24 s.
+  default pivot tolerance of 1e-13. The gain bench took 17 minutes at fast. A pivot tolerance of
+  1e-20 brought it to 24 s, and was later replaced (below).
+- **With csa_ota extracted, operating points failed by chance.** The channel's sign-off run of the
+  drawn core lost the reset-state operating point of the stability bench at typical and fast and
+  of the start-up bench at fast; in the power bench the transient fallback found a wrong state
+  (268 uW against 405). Removing the starting guesses fixed the fast corner's integrating state
+  and broke the reset state; taking the extracted reset_switch's parasitic capacitors out (which
+  play no part at DC) also fixed it. Where ngspice fails, its iterates run past 1e10 V (r3_cmc's
+  vmax warning) and end in NaN, and a run seeded with every node of a converged solution
+  converges at once, so the solution exists and the iteration diverges on the way to it. Not
+  mended at its cause; what was found is under Open findings. What is kept: 1e12 Ohm from every
+  node (1 pA/V, which moves IN by 13 uV at fast) in place of 1e15 Ohm with a pivot tolerance of
+  1e-20, a relative pivot threshold of 1e-2, no starting guesses in the decks, and in the csa_ota
+  configuration a gmin stepping factor of 3. With these, every run of the four configurations
+  reaches its operating point directly (the sign-off run in the README; no log carries a
+  fallback note).
+- **The extracted csa_ota made every bench three times slower.** Magic writes each finger as a
+  device of its own, 269 transistors for the schematic's 35, and the gain bench at typical took
+  72 s against 22 s with csa_ota's schematic. The channel's spec check took 18 minutes on 8 cores.
+  Fix: `make pex` merges the parallel fingers of each transistor into one instance with m equal to
+  the finger count (layout/merge_fingers.py), keeping every parasitic capacitor, and the
+  configurations name that netlist as csa_ota's extraction. The gain bench at typical reads
+  10.047 mV/fC against 10.049 with the separate fingers and takes 28 s; the spec check takes
+  11.6 minutes.
 - **The hold capacitors and csa_ota's large capacitors are 30 um units**, since Magic's cap_cmim
   stops there: six 25.8 um units per hold, four 28.85 um units for the 5 pF compensation capacitor.
+
+## Drawn core
+
+csa_ota, zp_network and reset_switch are drawn by one Magic script each (layout/), with the kit's
+device generators and the matching that each block needs. Each block's layout notes describe its
+floorplan, its ports and the failures met while drawing it. The three blocks are simulated as
+extracted (capacitance only) in every bench of the channel configuration, and each has an analog
+configuration of its own with DRC, LVS and its row.
+
+- zp_network: one row of 140 equal rhigh units, mirror-symmetric and interleaved, with two dummies
+  at each end; a 12 x 12 common-centroid MIM array in a ring of dummies; IN on Metal3 under a VSSA
+  strip, with a VSSA ladder round the Cf and Cz rows.
+- csa_ota: M2 between the two halves of M1 in one n-well on TAIL, with dummies; MN1 and MN2 in five
+  rows of 14 fingers, ABBA, alternating by row; the filter strings as straight segments under the
+  capacitor columns.
+- reset_switch: S1 and S2 each as one diffusion strip with its dummy on the same gate line, sharing
+  the IN or MID columns; the holds as two 2 x 3 arrays beside the switches.
+- The gds target reads Magic's log, because a Tcl error inside a generator (a helper proc that
+  shadowed Tcl's `string`) left empty device cells in a GDS that was still written.
 
 ## Crossings
 
 Each block's short benches ran once, outside CI, on the revised schematics at the crossings that the
 specification's ranges allow (configuration build/dev/crossings.toml, not committed; `signoff sim`
 for gain, stability, start-up, headroom, trim and test). Every row held where the bench ran.
+These runs predate zp_network's recentring and the drawn core; with the drawn core only the
+stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no operating point.
 
 | crossing | gain mV/fC | INL % FS | settle % | test % | csa / de-boost PM deg | start-up us | VZ swing mV |
 |---|---|---|---|---|---|---|---|
@@ -205,3 +248,33 @@ either handled as said or still open.
 - csa_ota's IBIAS sensitivity is 1.09 uV/nA at 1 kHz at the fast corner, against under 1 elsewhere.
 - Two signoff runs started together in one checkout can simulate a stale netlist. Runs here are
   made one after another.
+- tool: Magic's netlist writer gives a net's whole diffusion area to the first device whose
+  source and drain are both on that net, so one TAIL dummy of csa_ota carries as = 126 um2 and one
+  VSSA sink dummy 400 um2. No current flows in either. Not mended; it is signoff's extraction.
+- Magic's extraction adds about 0.27 fF across each MIM unit on top of the model's capacitance
+  (1.9 % of a unit). The ratios hold; the gain reads about 1.8 % low in every extracted run.
+- The generators draw 3.04 um MIM units and 5.93 um rhigh units on the 5 nm grid, against the
+  schematic's 3.035 and 5.925 um. LVS accepts this; the extracted netlist carries the drawn sizes.
+- VREF1 and VREF2 couple by 4.9 fF across the gap between the two hold arrays.
+- **The operating point at ff, 1.32 V, 85 C is fragile.** Twelve copies of the stability
+  bench's operating point at that corner were run (both states, the channel and the csa_ota
+  configuration, at 84.8, 85 and 85.2 C). With 1e12 Ohm per node they converged in 5 of 12 with
+  default pivoting, 5 with a relative pivot threshold of 1e-2, 1 with 0.1, 5 with 1e-2 and gmin
+  at 1e-11, and 3, 9 and 8 with 1e-2 and gmin stepping factors of 1.5, 2 and 3; with 1e11 Ohm
+  and 1e-2, in 5. The all-schematic channel failed 3 of 12 copies of its own, and a 1 MOhm load
+  on the bias block's start-up node left 5 of 12. KLU converged in more single runs but breaks
+  .noise. Typical and slow converged in every copy. The options kept are the ones with which
+  every run of each configuration converges, which is a choice among outcomes, not a fix: a
+  change to any netlist can lose the fast corner again. The cause is not found.
+- In the sign-off run, sample 5 of the match bench reaches the first operating point of its charge
+  runs only through ngspice's transient fallback, and it gives the worst settling figure of the
+  ten (0.093 % against 0.003 to 0.06 % for the others). Each run starts in reset, and its idle
+  run, which is subtracted, starts from the same point. Gmin stepping by factors of 3 in the
+  charge decks left sample 5 as it was and put fallback notes into the trim and test benches at
+  typical and fast, so it was not kept. Open.
+- The noise bench's operating point at typical diverged with the default gmin stepping; its deck
+  steps by factors of 3, and then converges at typical and at slow, 85 C.
+- The ENC row's bench run at the fast corner at 85 C, which no row asks for, reads 429 e-, with
+  135 e- from reset_switch, whose largest device share at typical and 85 C is the IN half of S1.
+  This was not analysed further.
+- Two `signoff sim` runs of one bench started together share an output folder; one needs --out.

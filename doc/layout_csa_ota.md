@@ -85,8 +85,10 @@ build/signoff/csa_ota/netlists/csa_ota.spice:
 - With `pivtol=1e-20` alone, the stability bench found a false operating point on the extracted
   block after gmin and source stepping failed (IN at 4.57 V in its op_integrating.txt). In copies
   of the deck the result flipped between right and wrong with edits that carry no DC current, such
-  as the junction sizes of a shorted dummy. With `pivrel=1e-2`, now in signoff/csa_ota.toml, it is
-  right at all three corners.
+  as the junction sizes of a shorted dummy. With `pivrel=1e-2` it was right at all three corners
+  in those runs, but a later CI run of signoff/csa_ota.toml lost the slow corner's operating
+  point. The configurations now use 1e12 Ohm per node with the default pivot tolerance (design
+  notes).
 
 ## Findings outside this block's files
 
@@ -95,9 +97,9 @@ build/signoff/csa_ota/netlists/csa_ota.spice:
   as=125.9 um2 and ps=843 um, and one VSSA sink dummy as=400 um2 and ps=2.25 mm. The device is
   shorted, so no current flows in it, but editing those sizes was one of the changes that flipped
   the operating point above.
-- The `build/gds/%.gds` rule in the Makefile does not fail when the Magic script raises Tcl errors.
-  It wrote a GDS with empty generator cells while Magic printed 18 errors. Checking Magic's log for
-  errors would catch this.
+- The `build/gds/%.gds` rule in the Makefile did not fail when the Magic script raised Tcl errors.
+  It wrote a GDS with empty generator cells while Magic printed 18 errors. Handled: the rule now
+  reads Magic's log and fails on an error.
 - In a copy of the typical stability deck, a `.nodeset` of 0.70 V on xdut.xcsa.gt and xdut.xcsa.gs
-  alone also gave the right operating point without `pivrel`. Starting guesses on the csa_ota bias
-  nets in benches/core.spice would make the operating point less dependent on the pivot settings.
+  alone also gave the right operating point without `pivrel`. Not taken: the operating point was
+  made reliable instead by 1e12 Ohm per node with the default pivot tolerance (design notes).

@@ -120,7 +120,6 @@ the gap between the arrays. Both are small beside the 6 pF holds.
   a hold, or CVL and the drivers in a fifth column of units, would shrink the cell.
 - The cell has no LEF and no pins on its boundary yet. The ports sit where their nets are, not on a
   track grid.
-- signoff/pending still lists layout-reset_switch as not drawn, and signoff/dunlin.toml has no
-  layout key for reset_switch, so the channel's own configuration still simulates the schematic.
-- The README results describe the schematics with estimated wire loads, which reset_switch no
-  longer has.
+- Handled since in the channel's files: signoff/dunlin.toml now has reset_switch's layout key, so
+  every bench simulates it as extracted, signoff/pending no longer lists it, and the README's
+  results are those of the drawn core.

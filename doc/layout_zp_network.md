@@ -1,19 +1,19 @@
 # zp_network layout
 
 The zero-pole network is drawn by `layout/zp_network.tcl` as one Magic script. A single row of
-137 rhigh units runs along the bottom of the block, the trim switches and their inverters sit under
+140 rhigh units runs along the bottom of the block, the trim switches and their inverters sit under
 the centre of that row, and a 14 x 14 array of MIM units stands above the right part of the row.
 The block is 17,850 um2 (`signoff run signoff/zp_network.toml`, figure zp_network.area_um2).
 Every device comes from the kit's Magic generators, and the wiring is painted in the script.
 
 ## Resistor row
 
-The row holds the 133 units of the schematic and two dummies at each end, at the generator's
-minimum pitch of 0.98 um. It is mirror-symmetric about its centre unit, which is an Rp unit, so
-every string (Rz, its three trim segments, R1, Rp and both shunts) has its centroid exactly on the
-centre unit. The outer 53 places of each half interleave Rz, Rp and R1 in adjacent pairs, and the
+The row holds the 136 units of the schematic and two dummies at each end, at the generator's
+minimum pitch of 0.98 um. It is mirror-symmetric about its centre, which falls between two units,
+so every string (Rz, its three trim segments, R1, Rp and both shunts) has its centroid exactly on
+the centre. The outer 55 places of each half interleave Rz, Rp and R1 in adjacent pairs, and the
 13 places next to the centre hold the trim segments and the shunts. The pattern is written out in
-the script.
+the script. Rp's string ends on the top side of the row, so OUT has a track there too.
 
 - Series links alternate between the channel above the row and the one below it. Two neighbouring
   units of one string are strapped on Metal1 at their heads, and any other link runs on the
@@ -24,11 +24,11 @@ the script.
 
 ## Capacitor array
 
-The 142 units fill a 12 x 12 core with two dummies, inside a ring of 52 dummies. The map is
+The 144 units fill the 12 x 12 core, inside a ring of 52 dummies. The map is
 point-symmetric about the centre, so every capacitor has its centroid there.
 
 ```
-1p1p1p1p1p1D      row 11
+1p1p1p1p1p11      row 11
 p1p1p1p1p1p1
 1p1p1p1p1p1p
 p1p1p1p1p1p1
@@ -39,10 +39,10 @@ ZZp1p1p1p1p1
 1p1p1p1p1p1p
 p1p1p1p1p1p1
 1p1p1p1p1p1p
-D1p1p1p1p1p1      row 0
+11p1p1p1p1p1      row 0
 ```
 
-F is Cf, Z Cz, 1 C1, p Cp and D a dummy. Cf and Cz (top plate MID) are interleaved in rows 5 and 6
+F is Cf, Z Cz, 1 C1 and p Cp. Cf and Cz (top plate MID) are interleaved in rows 5 and 6
 and the ends of rows 4 and 7. C1 and Cp (top plate VG) form a checkerboard round them.
 
 - Top plates are joined by TopMetal1 strips along each run of one net in a row. TopMetal2 columns
@@ -101,18 +101,10 @@ that matter, summed from that netlist:
 
 ## Results
 
-Gain bench, `signoff sim signoff/zp_network.toml gain --corner C`, with and without `--schematic`.
-The schematic no longer holds the estimated wire loads.
-
-| corner | extracted, mV/fC | schematic, mV/fC |
-|---|---|---|
-| typical | 9.753 | 10.104 |
-| slow | 8.929 | 9.224 |
-| fast | 10.702 | 11.124 |
-
-The limit is 8.5 to 11.5 mV/fC. The whole run `signoff run signoff/zp_network.toml` passes (DRC,
-LVS with 287 devices and 12 ports, extraction and the gain row at all three corners). About 3.5 %
-of gain is lost to layout, nearly all of it the 6.7 fF that IN gains to MID and VZ.
+The first layout lost about 3.5 % of gain, nearly all of it the 6.7 fF that IN gains to MID and VZ,
+and read 9.75 mV/fC at typical. The schematic then took Rp = 34 r, Rz = 60 + 8 r and C1 = 60 Cu
+(design notes), and the row and the array above are drawn for it. The figures of the drawn block
+are those of the sign-off run in the README. The extraction table above is from the first layout.
 
 ## Findings
 
@@ -122,24 +114,20 @@ of gain is lost to layout, nearly all of it the 6.7 fF that IN gains to MID and 
   unit's own top plate, so this is counted twice. Every unit gets the same share, so the ratios
   hold, but Cf reads 1.9 % high and the gain about 1.8 % low.
 - **The rhigh bodies are floating nodes in the extracted netlist.** Magic keeps each unit's body as
-  a node held only by capacitance (137 of them), which signoff ties to ground through 1e15 Ohm.
+  a node held only by capacitance (one per unit), which signoff ties to ground through 1e15 Ohm.
   Below ngspice's default pivot tolerance of 1e-13 that reads as a singular matrix. At the fast
   corner the operating point then fell back to source stepping and the gain bench took about 17
-  minutes. With `pivtol=1e-20` in the configuration's spice options it takes 24 s at fast and 20 s
-  at typical, with the same figures. The models configuration will need the same option once it
-  takes this layout.
+  minutes. With `pivtol=1e-20` in the configuration's spice options it took 24 s at fast and 20 s
+  at typical, with the same figures. The configurations now set 1e12 Ohm per node with the
+  default pivot tolerance instead (design notes).
 - **The drawn units are 3.04 um and 5.93 um.** Centred on the 5 nm grid, the generators cannot draw
   the schematic's 3.035 um MIM side or 5.925 um rhigh length. LVS accepts them (within 1 %), and the
   extracted netlist carries the drawn sizes, 0.3 % more area per MIM unit.
 - **VZ and OUT carry far more wiring than the old estimates of 10 fF.** The stability and settling
-  benches of csa_ota and deboost_ota should be run on the extracted block.
-- In files outside this block: `signoff/pending` still lists layout-zp_network and the extracted
-  gain row, and `signoff/dunlin.toml` has no layout key for zp_network yet.
+  rows of the channel now run on the extracted block.
 
 ## Open
 
-- Only the gain row has run on the extracted block. Noise, trim, settling and stability have not.
-- IN to VSSA (36.6 fF) adds to the input capacitance, and its effect on the ENC is not measured.
-- The matching holds by construction only. No mismatch run was made on the layout.
+- No run simulates a gradient, so the common-centroid placement holds by construction only.
 - Signoff does not check antennas or density here.
 - The space above the left half of the row is empty, so the block could be made smaller.
