@@ -25,47 +25,68 @@ test-charge mode, run by the sequencer dunlin_seq, sweeps eight charges on every
 
 ## Results
 
-All figures below come from the schematic (xschem leaf cells with estimated wire loads, no
-layout yet), in the sign-off run `signoff run signoff/dunlin.toml` of commit 9b6adfd. Each names its
-bench; the ENC is a .noise estimate of the integrating state and holds no sampled kT/C terms.
+All figures below come from the CI run of commit 7e8d0a1 (`.ci/run` in a fresh clone with an empty
+HOME, which runs `signoff run` on signoff/dunlin.toml and on the three analog configurations).
+csa_ota, zp_network and reset_switch are drawn and simulated **extracted** (Magic, capacitance
+only; csa_ota with its fingers merged, `make pex`); deboost_ota, bias, test_array and the reset
+buffer are schematics. signoff labels each row "met on the schematic" because those four have no
+layout; every figure in this table is from the extracted core. The ENC is a .noise estimate of
+the integrating state and holds no sampled kT/C terms.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, trim code 4 | 8.5 to 11.5 mV/fC | 10.15 | 9.26 | 11.17 | gain |
-| INL, eight amplitudes | at most 1 % FS | 0.105 | 0.125 | 0.113 | trim |
-| settling 2 us after 40 fC, after trim | at most 1 % | 0.021 | 0.069 | 0.0001 | trim |
-| settling with mismatch, 10 samples | at most 1 % | 0.045 worst | | | match |
-| ENC, 1 kHz to 10 MHz | at most 350 e- at slow, 85 C | 271 (stretch 200, missed) | 261 at 85 C | | noise |
-| test-mode gain error | at most 5 % | 1.58 | 1.50 | 1.04 | test |
-| test-mode gain with mismatch, 10 samples | at most 5 % | 2.90 worst | | | match |
-| csa_ota phase margin, smaller of integrating and reset | at least 55 deg | 76.3 | 81.0 | 71.0 | stability |
-| deboost_ota phase margin, smaller of both states | at least 55 deg | 74.9 | 82.2 | 64.8 | stability |
-| start-up from zero | at most 20 us | 11.1 | 19.8 | 5.1 | startup |
-| VZ linear swing at 1.08 V, -20 C | at least 450 mV | | 653 | | headroom |
-| analog power over a frame | at most 600 uW | 404 | | | power |
-| eight-code sweep by dunlin_seq | at most 2 % FS (typical), 5 % (corners) | 1.23 | 2.14 | 1.45 | frames |
+| conversion gain, trim code 4, extracted | 8.5 to 11.5 mV/fC | 10.05 | 9.20 | 11.03 | gain |
+| INL, eight amplitudes, extracted | at most 1 % FS | 0.105 | 0.101 | 0.111 | trim |
+| settling 2 us after 40 fC, after trim, extracted | at most 1 % | 0.008 | 0.091 | 0.004 | trim |
+| settling with mismatch, 10 samples, extracted | at most 1 % | 0.093 worst | | | match |
+| ENC, 1 kHz to 10 MHz, extracted | at most 350 e- at slow, 85 C | 259.6 (stretch 200, missed) | 263.5 at 85 C | | noise |
+| test-mode gain error, extracted | at most 5 % | 0.62 | 0.86 | 0.23 | test |
+| test-mode gain with mismatch, 10 samples, extracted | at most 5 % | 1.49 worst | | | match |
+| csa_ota phase margin, smaller of integrating and reset, extracted | at least 55 deg | 72.7 | 76.8 | 68.4 | stability |
+| deboost_ota phase margin, smaller of both states, extracted core | at least 55 deg | 77.9 | 84.4 | 68.3 | stability |
+| start-up from zero, extracted | at most 20 us | 4.2 | 7.2 | 2.1 | startup |
+| VZ linear swing at 1.08 V, -20 C, extracted | at least 450 mV | | 650 | | headroom |
+| analog power over a frame, extracted | at most 600 uW | 407 | | | power |
+| eight-code sweep by dunlin_seq, extracted | at most 2 % FS (typical), 5 % (corners) | 0.57 | 0.95 | 0.57 | frames |
 
-The model, the sequencer's own bench and flow, the drawn core and the planted faults are not built
-yet; signoff/pending lists them. Two margins are thin: start-up at the slow corner (19.8 us
-against 20 us) and the gain at the fast corner (11.17 against 11.5 mV/fC, set by the capacitor
-corner).
+In the same run each drawn block passes DRC, LVS and its own rows in its analog configuration
+(pm_csa with csa_ota alone extracted: 68.7 to 77.2 deg; gain with zp_network alone extracted:
+9.20 to 11.03 mV/fC; the eight-code sweep with reset_switch alone extracted: 2.7 to 3.8 % FS
+against 5 %, since the schematic zp_network there has none of the drawn block's wiring on IN, for
+which its ratios are now centred), and both planted faults are caught: the floating
+test-plate unit by test_gain, the crossed interleave in zp_network's script by LVS.
 
-Time of each bench at the typical corner, run alone with `signoff sim` on this machine:
+| drawn block | area (signoff figure CELL.area_um2) | layout notes |
+|---|---|---|
+| csa_ota | 23,490 um2 | doc/layout_csa_ota.md |
+| zp_network | 17,850 um2 | doc/layout_zp_network.md |
+| reset_switch | 12,232 um2 | doc/layout_reset_switch.md |
 
-| bench | seconds |
+doc/pictures/ holds a picture of each block, drawn from its GDS by layout/picture.py
+(`make pictures`; the PNGs are generated and committed).
+
+The model, the sequencer's own bench and flow, and the faults that go with them are not built
+yet; signoff/pending lists them, with the one crossing whose operating point is not found. The
+operating point at ff, 1.32 V, 85 C is fragile in ngspice (design notes, Open findings), and in
+the match bench one of the ten samples reaches its first operating point through the transient
+fallback.
+
+Time of each run within that CI run, with up to 8 runs at once on 8 cores:
+
+| bench | seconds per run |
 |---|---|
-| gain | 15 |
-| stability | 9 |
-| power | 8 |
-| headroom | 20 |
-| startup | 7 |
-| trim | 72 |
-| test | 42 |
-| noise | 45 |
-| frames | 112 |
-| match, 10 samples | 390 of CPU (78 on 8 cores) |
+| gain | 36 to 38 |
+| stability | 15 to 18 |
+| power | 16 |
+| headroom | 38 |
+| startup | 12 to 13 |
+| trim | 176 to 195 |
+| test | 84 to 104 |
+| noise | 102 to 128 |
+| frames | 268 to 276 |
+| match, 10 samples | 107 to 140 each |
 
-A whole sign-off run took 4.5 minutes on 8 cores (23 minutes of CPU).
+The channel's spec check took 588 s and its fault run 119 s; the whole CI run took 945 s.
 
 ## Ports
 
