@@ -56,11 +56,11 @@ against 5 %, since the schematic zp_network there has none of the drawn block's 
 which its ratios are now centred), and both planted faults are caught: the floating
 test-plate unit by test_gain, the crossed interleave in zp_network's script by LVS.
 
-| drawn block | area (signoff figure CELL.area_um2) | layout notes |
+| drawn block | area (signoff figure CELL.area_um2) | notes (title) |
 |---|---|---|
-| csa_ota | 23,490 um2 | doc/layout_csa_ota.md |
-| zp_network | 17,850 um2 | doc/layout_zp_network.md |
-| reset_switch | 12,232 um2 | doc/layout_reset_switch.md |
+| csa_ota | 23,490 um2 | csa_ota layout |
+| zp_network | 17,850 um2 | zp_network layout |
+| reset_switch | 12,232 um2 | Reset switch layout |
 
 doc/pictures/ holds a picture of each block, drawn from its GDS by layout/picture.py
 (`make pictures`; the PNGs are generated and committed).
