@@ -11,6 +11,7 @@ xbrst rst rst_src vddd 0 sg13g2_buf_1
 
 xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 dunlin_channel
 
-* No .nodeset: with the drawn core, starting guesses send ngspice's gmin stepping astray (at ff,
-* 1.32 V, 85 C it then fails and the transient fallback lands on a latched state), while from a zero
-* guess dynamic gmin stepping finds the operating point directly at every corner.
+* No .nodeset: with the drawn core, the starting guesses at the reset levels lost the operating
+* point of the stability bench at ff, 1.32 V, 85 C, and the transient fallback then landed on a
+* wrong state. From a zero guess every run of the sign-off configurations converges, but that
+* corner's operating point is fragile (design notes, Open findings).
