@@ -126,8 +126,8 @@ and no limit was eased. Where a case was met again in simulation, the table says
        drawn core those failed by chance (next row); every configuration now sets 1e12 Ohm from
        each node with the default pivot tolerance and a relative threshold of 1e-2, and the decks
        set no starting guesses.
-     - stability and start-up benches at every corner, whose logs carry no convergence note;
-       crossing runs in the design notes.
+     - stability and start-up benches at every corner, whose logs carry no convergence note in the
+       CI run of commit 7e8d0a1; crossing runs in the design notes (one crossing still open).
    * - With csa_ota extracted, the reset-state operating point of the stability bench failed at
        typical and fast, and the power bench's transient fallback found a wrong state (268 uW
        against 405).
@@ -137,7 +137,8 @@ and no limit was eased. Where a case was met again in simulation, the table says
        with the default pivot tolerance, no starting guesses, and options chosen per configuration
        so that each of its runs converges; on perturbed copies at ff, 1.32 V, 85 C no option set
        tried converged in every copy (design notes).
-     - every bench at every corner in the sign-off run; its logs carry no convergence note.
+     - every bench at every corner in the CI run of commit 7e8d0a1, whose logs carry no
+       convergence note except one match sample (design notes, Open findings).
    * - CI time: Magic writes each transistor finger as a device, 269 in csa_ota for 35, and the
        channel's spec check took 18 minutes on 8 cores.
      - medium

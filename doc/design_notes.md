@@ -148,10 +148,10 @@ while each change was tried. The sign-off figures of the revised design are in t
   node held only by capacitance, and signoff ties it to ground through 1e15 Ohm, below ngspice's
   default pivot tolerance of 1e-13. The gain bench took 17 minutes at fast. A pivot tolerance of
   1e-20 brought it to 24 s, and was later replaced (below).
-- **With csa_ota extracted, operating points failed by chance.** The channel's sign-off run of the
-  drawn core lost the reset-state operating point of the stability bench at typical and fast and
-  of the start-up bench at fast; in the power bench the transient fallback found a wrong state
-  (268 uW against 405). Removing the starting guesses fixed the fast corner's integrating state
+- **With csa_ota extracted, operating points failed by chance.** The CI run of the drawn core
+  (commit 5b8e232, extracted core) lost the reset-state operating point of the stability bench at typical and fast and
+  of the start-up bench at fast; in a local `signoff run --only spec` of the extracted core, the
+  power bench's transient fallback found a wrong state (268 uW against 405). Removing the starting guesses fixed the fast corner's integrating state
   and broke the reset state; taking the extracted reset_switch's parasitic capacitors out (which
   play no part at DC) also fixed it. Where ngspice fails, its iterates run past 1e10 V (r3_cmc's
   vmax warning) and end in NaN, and a run seeded with every node of a converged solution
@@ -159,17 +159,19 @@ while each change was tried. The sign-off figures of the revised design are in t
   mended at its cause; what was found is under Open findings. What is kept: 1e12 Ohm from every
   node (1 pA/V, which moves IN by 13 uV at fast) in place of 1e15 Ohm with a pivot tolerance of
   1e-20, a relative pivot threshold of 1e-2, no starting guesses in the decks, and in the csa_ota
-  configuration a gmin stepping factor of 3. With these, every run of the four configurations
-  reaches its operating point directly (the sign-off run in the README; no log carries a
-  fallback note).
+  configuration a gmin stepping factor of 3. With these, in the CI run of commit 7e8d0a1 (the
+  sign-off run in the README, extracted core), every run of the four configurations reaches its
+  operating point directly except sample 5 of the match bench (Open findings).
 - **The extracted csa_ota made every bench three times slower.** Magic writes each finger as a
   device of its own, 269 transistors for the schematic's 35, and the gain bench at typical took
-  72 s against 22 s with csa_ota's schematic. The channel's spec check took 18 minutes on 8 cores.
+  72 s against 22 s with csa_ota's schematic (copies of its deck run alone, the other two drawn
+  blocks extracted). The channel's spec check took 18 minutes on 8 cores (local `signoff run
+  --only spec`, extracted core).
   Fix: `make pex` merges the parallel fingers of each transistor into one instance with m equal to
   the finger count (layout/merge_fingers.py), keeping every parasitic capacitor, and the
-  configurations name that netlist as csa_ota's extraction. The gain bench at typical reads
-  10.047 mV/fC against 10.049 with the separate fingers and takes 28 s; the spec check takes
-  11.6 minutes.
+  configurations name that netlist as csa_ota's extraction. The gain deck's copy at typical reads
+  10.047 mV/fC against 10.049 with the separate fingers and takes 28 s; a local spec check took
+  11.6 minutes, and 588 s in the CI run of commit 7e8d0a1.
 - **The hold capacitors and csa_ota's large capacitors are 30 um units**, since Magic's cap_cmim
   stops there: six 25.8 um units per hold, four 28.85 um units for the 5 pF compensation capacitor.
 
@@ -266,14 +268,15 @@ either handled as said or still open.
   .noise. Typical and slow converged in every copy. The options kept are the ones with which
   every run of each configuration converges, which is a choice among outcomes, not a fix: a
   change to any netlist can lose the fast corner again. The cause is not found.
-- In the sign-off run, sample 5 of the match bench reaches the first operating point of its charge
+- In the CI run of commit 7e8d0a1 (extracted core), sample 5 of the match bench reaches the first operating point of its charge
   runs only through ngspice's transient fallback, and it gives the worst settling figure of the
   ten (0.093 % against 0.003 to 0.06 % for the others). Each run starts in reset, and its idle
   run, which is subtracted, starts from the same point. Gmin stepping by factors of 3 in the
   charge decks left sample 5 as it was and put fallback notes into the trim and test benches at
   typical and fast, so it was not kept. Open.
 - The noise bench's operating point at typical diverged with the default gmin stepping; its deck
-  steps by factors of 3, and then converges at typical and at slow, 85 C.
+  steps by factors of 3, and then converges at typical and at slow, 85 C (`signoff sim` of the
+  noise bench, extracted core, and the CI run of commit 7e8d0a1).
 - The ENC row's bench run at the fast corner at 85 C, which no row asks for, reads 429 e-, with
   135 e- from reset_switch, whose largest device share at typical and 85 C is the IN half of S1.
   This was not analysed further.
