@@ -13,7 +13,7 @@ BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b 
 CORNERS := typical slow fast
 CORNER ?= typical
 
-.PHONY: all deps sch rtl gds layout pex pictures bench channel test signoff clean
+.PHONY: all deps sch rtl gds layout pex pictures bench channel model logic long flow plots test signoff clean
 
 all: sch rtl gds
 
@@ -85,6 +85,27 @@ bench: sch rtl gds build/extracted/csa_ota.merged.spice
 # THE WHOLE CHANNEL AT TYPICAL
 channel: sch rtl gds build/extracted/csa_ota.merged.spice
 	signoff sim $(CONFIG) frames --corner typical
+
+# REAL-NUMBER MODEL, FROM THE BLOCKS AT ONE CORNER
+model: sch gds build/extracted/csa_ota.merged.spice
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# LONG MODEL RECORDS: INL OVER 64 AMPLITUDES AND NOISE OVER 1,000 FRAMES AT EVERY CORNER (committed)
+long: sch gds build/extracted/csa_ota.merged.spice
+	signoff sim $(CONFIG) model --corner typical,slow,fast --out build/long
+	$(PYTHON) model/long.py build/long/spec/model doc/model_long.md
+
+# SEQUENCER BENCH AND RESET TEST AROUND THE MODEL
+logic: sch gds build/extracted/csa_ota.merged.spice
+	signoff sim $(CONFIG) logic
+
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW, INTO build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# DATASHEET PLOTS FROM THE LAST SIGN-OFF RUN (committed)
+plots:
+	$(PYTHON) doc/plots.py build/signoff/dunlin doc/plots
 
 test:
 	$(PYTHON) -m pytest -q tests

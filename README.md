@@ -109,7 +109,8 @@ at 25, injection at 30 and the signal SAMPLE at 50.
 ## Using it
 
 The project needs these tools on PATH: xschem, ngspice 45 with its shared library and the XSPICE
-d_cosim model, Icarus Verilog, Magic, KLayout (its Python module too), Python 3.11, and `signoff`, the sign-off command of this workplace,
+d_cosim model, Icarus Verilog, Magic, KLayout (its Python module too), OpenROAD with Yosys and
+OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), Python 3.11, and `signoff`, the sign-off command of this workplace,
 which judges every bench against the locked limits. Only a run whose last line is SIGNOFF PASS is
 signed off. The kit is found under PDK_ROOT (ihp-sg13g2).
 
@@ -129,6 +130,11 @@ Other targets:
 | `make pex` | runs LVS and writes the extracted netlists (capacitance only) into build/extracted; csa_ota's with its transistor fingers merged (layout/merge_fingers.py), which is the one simulated |
 | `make pictures` | draws doc/pictures/BLOCK.png of each drawn block from its GDS (generated, committed) |
 | `make bench B=gain CORNER=slow` | one bench at one corner (corners typical, slow, fast) |
+| `make model CORNER=slow` | the model bench at one corner: the model's parameters from the block benches, the model run and its gain against the transistors |
+| `make logic` | the sequencer's self-checking bench around the model and its reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, routed and timed at the slow and fast corners, into build/flow |
+| `make long` | the model bench at every corner, then the model's INL over 64 amplitudes and its noise over 1,000 frames, into doc/model_long.md (generated, committed, failures too) |
+| `make plots` | the datasheet's plots in doc/plots from the last `make signoff` run (generated, committed) |
 | `make signoff` | the whole sign-off run |
 
 CI runs `.ci/run`: it installs what it uses, builds the netlists, the sequencer and the drawn
@@ -143,8 +149,11 @@ the list of what is not met or not built yet.
 | layout/ | one Magic script per drawn block, the rhigh layer fix-up, the finger merge of csa_ota's extracted netlist and the picture script |
 | spice/ | the top level, dunlin_channel and dunlin_core |
 | rtl/ | the sequencer |
+| model/ | the real-number SystemVerilog model of the channel, its frame bench and the long records |
+| tb/ | the sequencer's self-checking bench and reset test |
+| flow/ | the OpenROAD flow script, its design configuration and the sequencer's SDC |
 | benches/ | ngspice decks and the command benches, with their shared harness |
 | dunlin/ | measurement code behind the benches |
 | tests/ | unit tests; inputs written here are in tests/cases, planted faults in tests/faults |
 | signoff/ | the channel configuration, one analog configuration per drawn block, the locked limits and the pending list |
-| doc/ | design notes, the design review, the layout notes of each drawn block and the layout pictures |
+| doc/ | the datasheet, design notes, the design review, the layout notes of each drawn block, the model's long records, the plots and the layout pictures |

@@ -90,6 +90,14 @@ schematic runs named with them.
 - ngspice lowers the case of the path in sim_args. The .vvp was then not found, and the run went on
   with every sequencer output at 0 and no error. Fix: the compiled sequencer lives in build/rtl,
   and the frames bench fails unless it counts all sixteen SAMPLE strobes.
+- The logic bench (tb/dunlin_seq_tb.sv, benches/logic.py) drives the sequencer with its inputs on
+  falling clock edges and reads every output half a nanosecond after each falling edge, so that a
+  read never races the model's 1 ns step. OUT is read half a clock after each SAMPLE rise, as the
+  frames bench does. RST_N is driven high at time zero and falls at 20 ns in both benches, because
+  a 0 at time zero need not trigger the asynchronous reset.
+- The flow (flow/flow.py) counts route violations from the router's metrics, because the detailed
+  router and make exit 0 with violations left. The platform reads ABC's clock period from the SDC
+  with sed and reads 0 where the period is a Tcl variable, so the configuration sets it.
 
 ## Revision for the drawn core
 
@@ -214,13 +222,54 @@ stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no op
 - At ff, 1.32 V, 85 C with wcs passives the stability bench finds no operating point in the reset
   state, even with the starting guesses and the shunt, so its margins are not measured there. The
   same bench with the earlier, lumped zp_network found an operating point that was not the state
-  after reset. It stays open in signoff/pending.
+  after reset. A third attempt on the drawn core added gmin stepping by factors of 3 to the 1e12 Ohm
+  per node and the pivot threshold of 1e-2 (`signoff sim` of the stability bench at that crossing,
+  outside CI); the operating point still failed and the transient fallback stopped with "timestep
+  too small". It stays open in signoff/pending, with no figure.
 - At ff, 1.08 V, 85 C with bcs passives the trim search ends at code 0, the end of the range, with
   a residue of 0.001 %. The range has no margin left at that crossing.
 - The bias current into csa_ota (start-up bench) is 2.63 uA at the slow corner, 5.06 uA at typical
   and 10.19 uA at the fast corner, and 3.1 to 9.1 uA at the crossings. The two ends of the span are
   the slow and fast corners, where every row is signed off in the channel, so csa_ota, deboost_ota
   and reset_switch are shown working over the whole span there rather than in benches of their own.
+
+## Real-number model
+
+model/dunlin_model.sv integrates the channel's node equations once a nanosecond: the first stage
+as a single-pole OTA driving VZ from IN, Cf from IN to MID, Rz with Cz from MID to VZ, the de-boost
+stage with R1 and C1 in and Rp and Cp in feedback, the test plates on Ctest, an ideal reset of the
+first stage with the R1/4 and Rp/4 shunts in the de-boost stage, the linear span of VZ and OUT as
+limits, the idle current at IN, and five noise sources. Every parameter is measured in the model
+bench at the run's corner (benches/model.py, dunlin/model.py):
+
+| parameter | block bench |
+|---|---|
+| Cf, Cz, C1, Cp, Rz at each code, R1, Rp, both shunts, the IN to VZ stray | zp_network alone, each element pair read as the current that one node's AC drive sends into the other's source at 100 kHz |
+| Ctest of each plate bit | test_array alone, the charge into IN as each bit steps |
+| gain-bandwidth of each OTA, IN's capacitance, the hold coupling, MID's and VG's capacitance | the core in the integrating state with the stability bench's probes |
+| DC gain of each stage, VZ and OUT span | the core with IN driven from the VREF1 tap, as the headroom bench |
+| noise densities | a fit to the input-referred .noise spectrum of the core |
+| Rz/Rp spread | zp_network alone, ten fixed-seed mismatch draws |
+
+Failures met on the way, from the model bench at typical on the drawn core:
+
+- **The first stage's gain read 11,000 where the transistors give about 420.** The gain was taken
+  from the stability bench's voltage probe as CSAOUT over IN. That probe sits between the OTA and
+  its load, so the ratio is the OTA's gain without R1, and below about 100 Hz the DC servo on IN
+  adds a second path from VZ. The model then read 1.4 % high. Fix: the DC gain comes from the
+  headroom arrangement (489 at typical, R1 and the de-boost input as the load), and only the
+  gain-bandwidth product from the probe, above 1 kHz.
+- **The VREF1 hold follows IN.** In a 40 fC transient IN falls by 0.47 mV and the hold by
+  0.07 mV, through the gate of the hold-side input device. The hold's share, 0.13 at 100 kHz, is a
+  model parameter, and the first stage amplifies IN less that share.
+- **0.3 fC of the 40 fC were missing at VZ.** zp_network has 1.5 fF of wiring from IN straight to
+  VZ, which Cf's measurement between MID and IN did not see. The model carries it as cfb. With
+  these three, the model's settled gain is within 0.04 % of the transistors' and its gain at the
+  signal sample within 0.06 % (model bench, typical).
+- **Three input-referred noise terms fell 8 % short over the band.** White parallel current and
+  white and flicker series voltage at the input gave 241 e- where the .noise spectrum gives 262 e-.
+  Fix: Rz's own current noise across Rz and a white source at the de-boost input, each placed where
+  it acts, with the densities fitted by non-negative least squares; the fit then gives 265 e-.
 
 ## Tools
 
