@@ -25,13 +25,14 @@ test-charge mode, run by the sequencer dunlin_seq, sweeps eight charges on every
 
 ## Results
 
-All figures below come from the CI run of commit 7e8d0a1 (`.ci/run` in a fresh clone with an empty
-HOME, which runs `signoff run` on signoff/dunlin.toml and on the three analog configurations).
-csa_ota, zp_network and reset_switch are drawn and simulated **extracted** (Magic, capacitance
-only; csa_ota with its fingers merged, `make pex`); deboost_ota, bias, test_array and the reset
-buffer are schematics. signoff labels each row "met on the schematic" because those four have no
-layout; every figure in this table is from the extracted core. The ENC is a .noise estimate of
-the integrating state and holds no sampled kT/C terms.
+All figures below come from the CI run of commit 3991975 (`.ci/run` in a fresh clone with an empty
+HOME, which runs `signoff run` on signoff/dunlin.toml and on the three analog configurations; all
+four end in SIGNOFF PASS). csa_ota, zp_network and reset_switch are drawn and simulated
+**extracted** (Magic, capacitance only; csa_ota with its fingers merged, `make pex`); deboost_ota,
+bias, test_array and the reset buffer are schematics. signoff labels each row "met on the
+schematic" because those four have no layout; every transistor figure in this table is from the
+extracted core. The ENC is a .noise estimate of the integrating state and holds no sampled kT/C
+terms. doc/datasheet.md has the same figures with the model's and the crossings'.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -48,45 +49,58 @@ the integrating state and holds no sampled kT/C terms.
 | VZ linear swing at 1.08 V, -20 C, extracted | at least 450 mV | | 650 | | headroom |
 | analog power over a frame, extracted | at most 600 uW | 407 | | | power |
 | eight-code sweep by dunlin_seq, extracted | at most 2 % FS (typical), 5 % (corners) | 0.57 | 0.95 | 0.57 | frames |
+| model gain against the transistors, 40 fC settled, model on the extracted core's parameters | at most 2 % | 0.035 | | | model |
+| dynamic range on the model, 100 frames (stretch) | at least 61 dB | 57.8 (missed) | | | model |
+| failures of the sequencer's bench around the model | none | 0 | | | logic |
+| sequencer outputs unknown after reset, Icarus | none | 0 | | | logic |
+| route violations, stock OpenROAD flow | none | 0 | | | flow |
+| setup and hold slack, 5 % derate, routed | at least 0 ns | | 79.06 and 0.293 | 79.61 and 0.124 | flow |
 
 In the same run each drawn block passes DRC, LVS and its own rows in its analog configuration
 (pm_csa with csa_ota alone extracted: 68.7 to 77.2 deg; gain with zp_network alone extracted:
 9.20 to 11.03 mV/fC; the eight-code sweep with reset_switch alone extracted: 2.7 to 3.8 % FS
 against 5 %, since the schematic zp_network there has none of the drawn block's wiring on IN, for
-which its ratios are now centred), and both planted faults are caught: the floating
-test-plate unit by test_gain, the crossed interleave in zp_network's script by LVS.
+which its ratios are now centred), and all four planted faults are caught: the floating
+test-plate unit by test_gain, the crossed interleave in zp_network's script by LVS, and both the
+signal strobe one cycle early in dunlin_seq and the swapped PLATE0 and PLATE2 wiring of the test
+array (which swaps the model's test capacitances of bits 0 and 2) by the logic bench.
 
 | drawn block | area (signoff figure CELL.area_um2) | notes (title) |
 |---|---|---|
 | csa_ota | 23,490 um2 | csa_ota layout |
 | zp_network | 17,850 um2 | zp_network layout |
 | reset_switch | 12,232 um2 | Reset switch layout |
+| dunlin_seq, routed core (flow) | 10,680 um2, 117 cells | |
 
 doc/pictures/ holds a picture of each block, drawn from its GDS by layout/picture.py
-(`make pictures`; the PNGs are generated and committed).
+(`make pictures`; the PNGs are generated and committed). The datasheet's plots in doc/plots are
+drawn by doc/plots.py from that CI run's folder (generated, committed).
 
-The model, the sequencer's own bench and flow, and the faults that go with them are not built
-yet; signoff/pending lists them, with the one crossing whose operating point is not found. The
-operating point at ff, 1.32 V, 85 C is fragile in ngspice (design notes, Open findings), and in
-the match bench one of the ten samples reaches its first operating point through the transient
-fallback.
+signoff/pending lists one item: the crossing ff, 1.32 V, 85 C with wcs passives, where the
+stability bench finds no operating point after three recorded attempts. The operating point at
+the fast corner is fragile in ngspice (design notes, Open findings), and in the match bench one of
+the ten samples reaches its first operating point through the transient fallback. Both stretch
+rows are missed.
 
 Time of each run within that CI run, with up to 8 runs at once on 8 cores:
 
 | bench | seconds per run |
 |---|---|
-| gain | 36 to 38 |
-| stability | 15 to 18 |
-| power | 16 |
-| headroom | 38 |
+| gain | 34 to 38 |
+| stability | 14 to 19 |
+| power | 18 |
+| headroom | 44 |
 | startup | 12 to 13 |
-| trim | 176 to 195 |
-| test | 84 to 104 |
-| noise | 102 to 128 |
-| frames | 268 to 276 |
-| match, 10 samples | 107 to 140 each |
+| trim | 169 to 183 |
+| test | 89 to 112 |
+| noise | 97 to 117 |
+| frames | 268 to 271 |
+| match, 10 samples | 101 to 132 each |
+| model | 152 |
+| logic | 54 |
+| flow | 64 |
 
-The channel's spec check took 588 s and its fault run 119 s; the whole CI run took 945 s.
+The channel's spec check took 566 s and its fault run 183 s; the whole CI run took 961 s.
 
 ## Ports
 

@@ -1,0 +1,193 @@
+# Dunlin charge-sensitive preamplifier, datasheet
+
+Dunlin is one channel of a charge-sensitive preamplifier for a bump-bonded X-ray imaging sensor
+on IHP SG13G2. Every 10 us frame it converts 0 to 40 fC of electron charge from a 1 pF detector
+into a falling output step of 10 mV/fC. The first stage is a charge amplifier around a folded
+cascode OTA whose feedback is Cf in series with Rz in parallel with Cz. This zero-pole network
+doubles the signal at the first stage's output, and the pole of Rp and Cp in the de-boost stage
+cancels the zero, so the response is flat while the de-boost stage's noise counts half when
+referred to the input. All passives of both stages are unit devices of one cell, so the zero and
+the pole track, and a 3-bit static trim on Rz corrects what is left. A test-charge mode, run by the
+sequencer dunlin_seq, steps binary cap_cmim plates between two tester levels so that a tester can
+sweep eight charges on every die.
+
+csa_ota, zp_network and reset_switch are drawn; deboost_ota, bias and test_array are schematics.
+Every figure below names its run and its view:
+
+- **extracted**: the drawn core as Magic extracts it (capacitance only), with the other blocks as
+  schematics, in the CI run of commit 3991975 (`.ci/run` in a fresh clone with an empty HOME, all
+  four sign-off configurations SIGNOFF PASS).
+- **schematic**: all blocks as schematics, in runs outside CI that are named with them.
+- **model**: the real-number SystemVerilog model, with parameters that the model bench measured on
+  the extracted core at the same corner.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN | analog in | detector bump, rests at VREF1 (about 0.29 V at typical) |
+| OUT | analog out | about 0.66 V at rest, falls 10 mV/fC, drives 2 pF |
+| VDDA, VSSA | supply | analog, 1.08 to 1.32 V |
+| TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
+| TESTH, TESTL | analog in | test levels from the tester, 0.70 and 0.30 V, driven in normal mode too |
+| VDDD, VSSD | supply | sequencer, 1.08 to 1.32 V |
+| CLK | digital in | 10 MHz |
+| RST_N | digital in | asynchronous logic reset, active low |
+| TEST_EN | digital in | test mode, synchronised, taken at a frame boundary |
+| RST_IN | digital in | reset request in normal mode |
+| SAMPLE, BUSY | digital out | strobes for the tester |
+
+In test mode each frame of 100 clock cycles holds reset in cycles 0 to 9, gives a baseline SAMPLE
+at cycle 25, steps the selected plates to TESTL at cycle 30 and gives the signal SAMPLE at cycle
+50, 2 us after injection. Eight frames run codes 0 to 7, and BUSY falls after code 7. Plate bit k
+carries 2^k units of Cu = Cf/14, so code 7 puts 40 fC on IN and the ideal step is
+2 Ctest (TESTH - TESTL) / Cf.
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply, VDDA and VDDD | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| detector | 1 pF behind 100 Ohm, charge with 5 ns edges |
+| load on OUT | 2 pF |
+| frame rate | 100 k frames/s |
+
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors, capacitors and
+bipolars wcs) and fast (ff, 1.32 V, 85 C, bcs).
+
+## Performance
+
+| row | limit | typical | slow | fast | view, bench |
+|---|---|---|---|---|---|
+| conversion gain, trim code 4 | 8.5 to 11.5 mV/fC | 10.05 | 9.20 | 11.03 | extracted, gain |
+| INL, eight amplitudes, best-fit line | at most 1 % FS | 0.105 | 0.101 | 0.111 | extracted, trim |
+| settling 2 us after 40 fC, after trim | at most 1 % | 0.008 | 0.091 | 0.004 | extracted, trim |
+| settling with mismatch, 10 samples | at most 1 % | 0.093 worst | | | extracted, match |
+| ENC, 1 kHz to 10 MHz | at most 350 e- rms at slow, 85 C | 259.6 (stretch row, 200: missed) | 263.5 at 85 C | | extracted, noise |
+| test-mode gain against 2 Ctest/Cf | at most 5 % | 0.62 | 0.86 | 0.23 | extracted, test |
+| test-mode gain with mismatch, 10 samples | at most 5 % | 1.49 worst | | | extracted, match |
+| csa_ota phase margin, integrating and reset | at least 55 deg | 72.7 | 76.8 | 68.4 | extracted, stability |
+| deboost_ota phase margin, both states | at least 55 deg | 77.9 | 84.4 | 68.3 | extracted, stability |
+| start-up from zero | at most 20 us | 4.2 | 7.2 | 2.1 | extracted, startup |
+| VZ linear swing at 1.08 V, -20 C | at least 450 mV | | 650 | | extracted, headroom |
+| analog power over a frame | at most 600 uW | 407 | | | extracted, power |
+| eight-code sweep run by dunlin_seq | at most 2 % FS at typical, 5 % at every corner | 0.57 | 0.95 | 0.57 | extracted, frames |
+| model gain against the transistors, 40 fC settled | at most 2 % at typical | 0.035 | | | model against extracted, model |
+| dynamic range on the model, 100 frames (stretch) | at least 61 dB | 57.8 (missed) | | | model, model |
+
+The ENC is a .noise estimate of the integrating state. ngspice has no periodic noise analysis, so
+the sampled kT/C of the reset and of the held references, which correlated double sampling in the
+next stage removes, is not in it. The model bench also runs at slow and fast outside its rows
+(`make long`), where the model's gain is within 0.012 % and 0.41 % of the transistors'.
+
+### Crossings
+
+Each block's short benches ran once, outside CI, at the crossings that the supply and temperature
+ranges allow (schematic, before the core was drawn; design notes, Crossings). Every row held where
+the bench ran. At ff, 1.32 V, 85 C with wcs passives the stability bench finds no operating point,
+so the phase margins there are not measured; that case is open.
+
+| crossing | gain mV/fC | INL % FS | settle % | test % | csa / de-boost PM deg | start-up us | VZ swing mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C, res and cap bcs | 11.12 | 0.116 | 0.012 | 0.57 | 69.7 / 73.3 | 3.6 | 640 |
+| ss, 1.32 V, -20 C, wcs | 9.25 | 0.104 | 0.112 | 1.53 | 83.3 / 81.7 | 6.7 | 857 |
+| ss, 1.08 V, 85 C, wcs | 9.20 | 0.094 | 0.042 | 1.05 | 76.9 / 76.6 | 4.6 | 561 |
+| ff, 1.08 V, 85 C, bcs | 11.09 | 0.110 | 0.001 | 0.38 | 69.2 / 66.0 | 2.1 | 560 |
+| ff, 1.08 V, 85 C, res and cap wcs | 9.21 | 0.093 | 0.028 | 1.06 | 79.2 / 75.8 | 3.6 | 594 |
+| ff, 1.32 V, 85 C, res and cap wcs | 9.23 | 0.093 | 0.008 | 1.30 | not found | 3.5 | 812 |
+
+### Sequencer
+
+| row | limit | figure | view, bench |
+|---|---|---|---|
+| self-checking bench around the model | no failure | 0 failures, worst step 0.86 % FS | model and RTL, logic |
+| outputs unknown after reset in Icarus | none | 0 | RTL, logic |
+| stock OpenROAD flow, route violations | none | 0 | routed layout, flow |
+| setup and hold slack at slow, 5 % derate | at least 0 ns | 79.06 and 0.293 | routed layout, flow |
+| setup and hold slack at fast, 5 % derate | at least 0 ns | 79.61 and 0.124 | routed layout, flow |
+
+The flow times the routed sequencer with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, one corner at a time (CI run of commit 3991975). The routed sequencer has 117 cells, 21 of
+them flip-flops, in a core of 10,680 um2. The setup slack is set by the 20 ns budgets of the ports.
+
+## Real-number model
+
+model/dunlin_model.sv is a real-number model of the channel for Icarus. It integrates the node
+equations of both stages once a nanosecond: a single-pole OTA driving VZ, Cf, Rz and Cz with the
+stray from IN to VZ, the de-boost stage with R1, C1, Rp and Cp, the test plates, the reset with the
+de-boost shunts, the linear span of VZ and OUT, the idle current at IN, and five seeded noise
+sources (parallel current at IN, white and flicker series voltage at the first stage's input, Rz's
+own current, and a white source at the de-boost input). The model bench measures every parameter
+from the block benches at its corner, including the spread of Rz/Rp over ten fixed-seed mismatch
+draws of zp_network alone (0.83 % at typical), and holds the model's 40 fC step against the
+transistors' in the same run.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| transistor gain, 40 fC settled, mV/fC | 10.048 | 9.201 | 11.029 |
+| model gain, 40 fC settled, mV/fC | 10.052 | 9.202 | 10.983 |
+| model against transistors at the signal sample, % | +0.054 | -0.028 | -0.412 |
+| ENC of the fitted sources over 1 kHz to 10 MHz, e- rms (the .noise spectrum's) | 265 (263) | 216 (215) | 399 (396) |
+| Rz/Rp spread, ten mismatch draws, % | 0.83 | 0.83 | 0.83 |
+
+The typical column is the model bench of the CI run of commit 3991975; slow and fast are the model
+bench runs of `make long`, whose commit doc/model_long.md names. The slow column's band ENC is at -20 C, the
+corner's own temperature, not at the ENC row's 85 C. The trim code is 4 throughout.
+
+The model is linear within its limits, so its INL over 64 amplitudes shows only where a code meets
+a limit. Its dynamic range is full scale (400 mV) over the rms of the step between the sequencer's
+two samples in frames with no charge, which is the noise that a tester reads.
+
+| long record of the model (`make long`) | typical | slow | fast |
+|---|---|---|---|
+| INL over 64 amplitudes, % FS | 0.000 | 0.004 | 0.000 |
+| frame noise over 1,000 frames, mV rms | 0.465 | 0.374 | 0.566 |
+| dynamic range, dB | 58.7 | 60.6 | 57.0 |
+
+doc/model_long.md holds these records with the run that wrote them.
+
+## Area
+
+| block | area | view |
+|---|---|---|
+| csa_ota | 23,490 um2 | drawn, signoff CELL.area_um2 |
+| zp_network | 17,850 um2 | drawn |
+| reset_switch | 12,232 um2 | drawn |
+
+deboost_ota, bias and test_array are not drawn. The sequencer's routed core is 10,680 um2 (flow).
+
+## Not met and open
+
+- The stretch rows are missed: ENC at typical is 259.6 e- against 200 e- (noise bench, extracted),
+  and the model's dynamic range is 57.8 dB over 100 frames (model bench) and 58.7 dB over 1,000
+  frames (`make long`) against 61 dB. The input device's gate current noise and Rz set the ENC
+  (design notes, Channel).
+- At ff, 1.32 V, 85 C with wcs passives the stability bench finds no operating point, so neither
+  phase margin is measured at that crossing (signoff/pending).
+- The operating point at the fast corner is fragile in ngspice, and one match sample reaches its
+  first operating point through the transient fallback (design notes, Open findings).
+
+## Bench scaffolding
+
+The noise and stability benches hold the state just after reset with noiseless DC servos (1 uA/V
+through a 0.01 Hz low-pass) on IN and on both reference holds. Bench resistors of 10 GOhm were
+tried first, and the gate and leakage currents pulled those nodes tens of mV off. The model bench
+uses the same arrangement. Each bench prints
+the held levels and fails if VZ is more than 2 mV from VREF1 or a hold more than 2 mV from its tap.
+
+## Plots
+
+Drawn by doc/plots.py from the folder of the CI run of commit 3991975 (generated, committed).
+
+![Eight-code transfer and INL](plots/transfer.png)
+
+![Output noise density and ENC](plots/noise.png)
+
+![Frames waveform](plots/frames.png)
+
+Layout of the drawn blocks, from their GDS (layout/picture.py):
+
+![csa_ota](pictures/csa_ota.png)
+![zp_network](pictures/zp_network.png)
+![reset_switch](pictures/reset_switch.png)
