@@ -18,11 +18,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 def run_bench(folder, bench, sources, *arguments):
     """Figures and output of one testbench, whose output is also kept in the run folder."""
-    binary = folder / f"{bench.stem}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(bench)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        sys.exit(f"{bench.name} does not compile:\n{compiled.stdout}{compiled.stderr}")
+    binary = model.compile_model(bench, folder, sources)
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
     output = result.stdout + result.stderr
     (folder / f"{bench.stem}.log").write_text(output)

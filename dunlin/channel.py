@@ -32,15 +32,17 @@ def folder():
     return Path(setting("DIR"))
 
 
-def deck(title, body, top="channel"):
-    """A deck of the channel at this run's corner: the closed channel, or the core held in one state."""
+def deck(title, body, top="channel", header=None):
+    """A deck at this run's corner: the closed channel, the core held in one state, or with top None a
+    block alone that the body wires up. header replaces the run's model header (a mismatch draw)."""
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    harness = [] if top is None else [f".include {ROOT / 'benches' / (top + '.spice')}"]
     return "\n".join([
         title,
-        f".include {setting('HEADER')}",
+        f".include {header or setting('HEADER')}",
         f".include {setting('NETLIST')}",
         f".include {stdcells}",
-        f".include {ROOT / 'benches' / (top + '.spice')}",
+        *harness,
         f".param vdd={setting('VDD')} vddd={setting('VDDD')}",
         body,
         ".end",

@@ -1,6 +1,5 @@
 """The channel model's parameters from its blocks at this run's corner, and runs of the model in Icarus."""
 
-import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -9,7 +8,6 @@ import numpy as np
 from scipy import optimize
 
 from . import channel
-from .ngspice import SpiceError
 
 ROOT = channel.ROOT
 SOURCES = [ROOT / "model" / "dunlin_model.sv"]
@@ -38,19 +36,13 @@ def _trim_bits():
     return ".param code=4 tb0={code-2*floor(code/2)} tb1={floor(code/2)-2*floor(code/4)} tb2={floor(code/4)}"
 
 
-def _block_deck(title, header, body):
-    stdcells = Path(channel.os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return "\n".join([title, f".include {header}", f".include {channel.setting('NETLIST')}", f".include {stdcells}",
-                      f".param vdd={channel.setting('VDD')} vddd={channel.setting('VDDD')}", body, ".end"])
-
-
 # ZERO-POLE NETWORK ALONE
 # Every node is held at its rest level, and each element pair is read as the current that one
 # node's AC drive sends into the source of the other.
 
-def zp_deck(header):
+def zp_deck(header=None):
     drives = "\n".join(f"v{node} {node} 0 dc {level} ac {{ac_{node}}}" for node, level in REST.items())
-    return _block_deck("Dunlin zero-pole network alone", header, "\n".join([
+    return channel.deck("Dunlin zero-pole network alone", top=None, header=header, body="\n".join([
         _trim_bits(),
         ".param " + " ".join(f"ac_{node}=0" for node in REST),
         "vdda vdda 0 {vdd}",
@@ -127,7 +119,7 @@ def test_deck():
         start = 100e-9 + 300e-9 * bit
         plates += [f"vplate{bit} plate{bit}_src 0 pwl(0 0 {start:.3e} 0 {start + 1e-9:.3e} {{vddd}})",
                    f"xbplate{bit} plate{bit} plate{bit}_src vddd 0 sg13g2_buf_1"]
-    return _block_deck("Dunlin test array alone", channel.setting("HEADER"), "\n".join([
+    return channel.deck("Dunlin test array alone", top=None, body="\n".join([
         f"vin in 0 dc {REST['in']}",
         "vddd vddd 0 {vddd}",
         f"vtesth testh_src 0 {high}",
@@ -308,7 +300,7 @@ def swing_values(session, zp):
 
 def measure_parameters(session, code):
     """Every parameter of the model from the block benches at this corner, and the noise data."""
-    session.load(zp_deck(channel.setting("HEADER")))
+    session.load(zp_deck())
     parameters = zp_values(session)
     parameters |= test_capacitances(session)
     parameters |= core_values(session, parameters, code)
@@ -336,9 +328,9 @@ def write_parameters(path, parameters):
             file.write(f"{name} {value:.9e}\n")
 
 
-def compile_model(bench, folder, extra=()):
+def compile_model(bench, folder, sources=SOURCES):
     binary = Path(folder) / f"{Path(bench).stem}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES), *map(str, extra), str(bench)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(bench)], check=True)
     return binary
 
 

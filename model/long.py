@@ -18,7 +18,6 @@ AMPLITUDES = 64
 FRAMES = 1000
 SEED = 1
 FULL_SCALE_V = 0.4
-FULL_SCALE_FC = 40.0
 INL_LIMIT_PCT_FS = 1.0  # the specification's INL row
 
 

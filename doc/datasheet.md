@@ -25,8 +25,8 @@ Every figure below names its run and its view:
 
 | port | direction | description |
 |---|---|---|
-| IN | analog in | detector bump, rests at VREF1 (about 0.29 V at typical) |
-| OUT | analog out | about 0.66 V at rest, falls 10 mV/fC, drives 2 pF |
+| IN | analog in | detector bump, rests at VREF1 (0.29 V at typical, extracted, model bench of the CI run of commit 3991975) |
+| OUT | analog out | 0.66 V at rest at typical (same run), falls 10 mV/fC, drives 2 pF |
 | VDDA, VSSA | supply | analog, 1.08 to 1.32 V |
 | TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
 | TESTH, TESTL | analog in | test levels from the tester, 0.70 and 0.30 V, driven in normal mode too |
@@ -151,7 +151,7 @@ doc/model_long.md holds these records with the run that wrote them.
 
 | block | area | view |
 |---|---|---|
-| csa_ota | 23,490 um2 | drawn, signoff CELL.area_um2 |
+| csa_ota | 23,490 um2 | drawn, signoff CELL.area_um2 in the CI run of commit 3991975 |
 | zp_network | 17,850 um2 | drawn |
 | reset_switch | 12,232 um2 | drawn |
 
