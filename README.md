@@ -77,7 +77,7 @@ doc/pictures/ holds a picture of each block, drawn from its GDS by layout/pictur
 drawn by doc/plots.py from that CI run's folder (generated, committed).
 
 signoff/pending lists one item: the crossing ff, 1.32 V, 85 C with wcs passives, where the
-stability bench finds no operating point after three recorded attempts. The operating point at
+stability bench finds no operating point after four recorded attempts. The operating point at
 the fast corner is fragile in ngspice (design notes, Open findings), and in the match bench one of
 the ten samples reaches its first operating point through the transient fallback. Both stretch
 rows are missed.
