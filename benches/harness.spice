@@ -4,7 +4,7 @@
 
 .param vdd=1.2 vddd=1.2
 .param vstart=1 tramp=1n
-.param code=4 tb0={code-2*floor(code/2)} tb1={floor(code/2)-2*floor(code/4)} tb2={floor(code/4)}
+.include trim.spice
 .param testh=0.7 testl=0.3
 
 * SUPPLIES

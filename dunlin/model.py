@@ -32,10 +32,6 @@ def stage_poles(parameters):
     return {"fp1": parameters["gbw1"] / parameters["a1"], "fp2": parameters["gbw2"] / parameters["a2"]}
 
 
-def _trim_bits():
-    return ".param code=4 tb0={code-2*floor(code/2)} tb1={floor(code/2)-2*floor(code/4)} tb2={floor(code/4)}"
-
-
 # ZERO-POLE NETWORK ALONE
 # Every node is held at its rest level, and each element pair is read as the current that one
 # node's AC drive sends into the source of the other.
@@ -43,7 +39,7 @@ def _trim_bits():
 def zp_deck(header=None):
     drives = "\n".join(f"v{node} {node} 0 dc {level} ac {{ac_{node}}}" for node, level in REST.items())
     return channel.deck("Dunlin zero-pole network alone", top=None, header=header, body="\n".join([
-        _trim_bits(),
+        f".include {channel.ROOT / 'benches' / 'trim.spice'}",
         ".param " + " ".join(f"ac_{node}=0" for node in REST),
         "vdda vdda 0 {vdd}",
         "vtrim0 trim0 0 {tb0*vdd}",
@@ -101,8 +97,9 @@ def rz_rp_spread(session, code=4):
     ratios = []
     for seed in MISMATCH_SEEDS:
         session.load(zp_deck(mismatch_header(seed)))
-        values = zp_values(session, codes=[code])
-        ratios.append(values[f"rz{code}"] / values["rp"])
+        rz_conductance = _admittance(session, "vz", "mid", code)[0]
+        rp_conductance = _admittance(session, "out", "vg")[0]
+        ratios.append(rp_conductance / rz_conductance)
     ratios = np.array(ratios)
     if np.ptp(ratios) == 0:
         raise ModelError("the mismatch draws left Rz/Rp unchanged, so no mismatch was simulated")
