@@ -229,18 +229,23 @@ stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no op
 - A fourth attempt looked for the cause in the operating point alone, with the stability bench's
   netlist at that corner and `op` as its only analysis (ngspice outside CI, one run per case, the
   drawn core as extracted). At ff, 1.32 V, wcs the integrating state failed at 65, 70, 75, 80, 85
-  and 90 C and converged at 60 C, so the failure does not follow temperature. Replacing the three
-  DC servos with 1 MOhm to fixed levels, or the IN servo alone, let it converge, and so did the
+  and 90 C and converged at 60 C, so the failure does not follow temperature. Replacing the three DC
+  servos with 1 MOhm to fixed levels, or the IN servo alone, let it converge, and so did the
   all-schematic channel with typical passives. Over 15 cases (the five other crossings, the three
   corners, and ff, 1.32 V, wcs from 60 to 90 C in 5 C steps) the IN servo at 1 uA/V failed in 7
-  integrating and 4 reset states. At 100 nA/V every integrating state converged, with VZ 1 mV
-  from VREF1, but 4 reset states still failed, where S1 and not the servo sets IN. The fast
-  corner's reset state was among them, although the sign-off run's stability deck converges there.
-  Source or gmin stepping in 50 fixed steps, or both, converged in none of the 15 failing cases, and a transient operating point with the supplies ramped failed at typical too. The
-  stability bench with the 100 nA/V servo at the crossing (`signoff sim`) converged in the
-  integrating state but reached the reset state only through the transient fallback, in a state
-  with a loop gain of 2e-7, so it gave no figure. The cause is still not found; the closed DC loop
-  of csa_ota through S1 or the servo is where Newton's outcome turns, and the bench is unchanged.
+  integrating and 4 reset states. At 100 nA/V every integrating state converged, with VZ 1 mV from
+  VREF1, but 4 reset states still failed, where S1 and not the servo sets IN. The fast corner's
+  reset state was among them, although the sign-off run's stability deck converges there. Source or
+  gmin stepping in 50 fixed steps, or both, converged in none of the 15 failing cases, and a
+  transient operating point with the supplies ramped failed at typical too. KLU, alone or with node
+  damping, left ff, 1.32 V, wcs failing at most of 60 to 90 C in both states. Its singular-matrix
+  warnings name an internal node of deboost_ota's rhigh filter resistor, and the rhigh model warns
+  throughout that its voltages pass their validity bound, so Newton's steps take the rhigh units far
+  outside their range before the run fails. The stability bench with the 100 nA/V servo at the
+  crossing (`signoff sim`) converged in the integrating state but reached the reset state only
+  through the transient fallback, in a state with a loop gain of 2e-7, so it gave no figure. The
+  cause is still not found; the closed DC loop of csa_ota through S1 or the servo is where Newton's
+  outcome turns, and the bench is unchanged.
 - At ff, 1.08 V, 85 C with bcs passives the trim search ends at code 0, the end of the range, with
   a residue of 0.001 %. The range has no margin left at that crossing.
 - The bias current into csa_ota (start-up bench) is 2.63 uA at the slow corner, 5.06 uA at typical
