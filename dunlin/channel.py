@@ -11,7 +11,8 @@ from .ngspice import Session, SpiceError
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE_C = 40e-15
 FULL_SCALE_V = 0.4
-TEST_STEP_V = 0.7 - 0.3  # TESTH - TESTL of the harness
+TESTH, TESTL = 0.7, 0.3  # tester levels of the harness
+TEST_STEP_V = TESTH - TESTL
 
 # FRAME TIMING OF THE CHARGE RUNS
 INJECT = 3e-6  # reset ends at 1 us, so the baseline has 2 us to settle

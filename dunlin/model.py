@@ -20,7 +20,6 @@ NAMES = ["cf", "cfb", "cz", "c1", "cp", "cin", "cmid", "cvg"] + [f"rz{code}" for
 REST = {"in": 0.3, "mid": 0.3, "vz": 0.3, "vg": 0.4, "out": 0.64, "sh1": 0.4, "sh2": 0.4}
 ZP_FREQUENCY = 100e3
 MISMATCH_SEEDS = range(1, 11)
-TEST_LEVELS = (0.7, 0.3)
 
 
 class ModelError(RuntimeError):
@@ -109,19 +108,22 @@ def rz_rp_spread(session, code=4):
 # TEST ARRAY ALONE
 # Each plate bit steps alone with IN held at its rest level; the charge into IN gives its capacitance.
 
+def _plate_edge(bit):
+    return 100e-9 + 300e-9 * bit
+
+
 def test_deck():
-    high, low = TEST_LEVELS
     plates = []
     for bit in range(3):
-        start = 100e-9 + 300e-9 * bit
+        start = _plate_edge(bit)
         plates += [f"vplate{bit} plate{bit}_src 0 pwl(0 0 {start:.3e} 0 {start + 1e-9:.3e} {{vddd}})",
                    f"xbplate{bit} plate{bit} plate{bit}_src vddd 0 sg13g2_buf_1"]
     return channel.deck("Dunlin test array alone", top=None, body="\n".join([
         f"vin in 0 dc {REST['in']}",
         "vddd vddd 0 {vddd}",
-        f"vtesth testh_src 0 {high}",
+        f"vtesth testh_src 0 {channel.TESTH}",
         "rtesth testh_src testh 50",
-        f"vtestl testl_src 0 {low}",
+        f"vtestl testl_src 0 {channel.TESTL}",
         "rtestl testl_src testl 50",
         *plates,
         "xtest in testh testl plate0 plate1 plate2 0 test_array",
@@ -134,10 +136,10 @@ def test_capacitances(session):
     time, current = session.vector("time"), session.vector("vin#branch")
     values = {}
     for bit in range(3):
-        start = 100e-9 + 300e-9 * bit
+        start = _plate_edge(bit)
         window = (time >= start - 50e-9) & (time <= start + 250e-9)
         charge = np.trapezoid(current[window], time[window])
-        values[f"ctest{bit}"] = abs(charge) / (TEST_LEVELS[0] - TEST_LEVELS[1])
+        values[f"ctest{bit}"] = abs(charge) / channel.TEST_STEP_V
     return values
 
 
