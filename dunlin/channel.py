@@ -1,6 +1,7 @@
 """Command-bench plumbing: the signoff environment, the channel deck, and the charge runs on it."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,11 @@ BASELINE = INJECT - 0.1e-6
 CHECK = INJECT + 2e-6  # the sequencer's signal sample
 FINAL = INJECT + 8e-6
 TRAIN_FRAME = 6e-6
+
+# POWER-UP THAT SEEDS THE HELD STATES: VDDA ramped in 1 us, start-up within 20 us, then at rest
+POWER_UP = 40e-6
+POWER_UP_REST = 5e-6
+HELD_NODES = ("in", "vz", "vref1", "vref2", "vref1t", "vref2t", "out")
 
 
 def setting(name):
@@ -138,10 +144,26 @@ def test_step(session, code, plates=7):
     return measure.at(time, out, BASELINE) - measure.at(time, out, CHECK)
 
 
+def power_up_nodesets(session):
+    """.nodeset lines for every node of a core deck, from its power-up out of zero in the reset state.
+
+    At hot, fast corners ngspice's Newton iteration can run away on the way to the operating point
+    of the held states, although the state exists (design notes, Open findings). The power-up
+    transient reaches it, and seeded with it the operating point converges at once.
+    """
+    for command in ("alterparam rst=1", "alterparam vstart=0", "alterparam tramp=1u", "reset", f"tran 10n {POWER_UP} uic"):
+        session.command(command)
+    time = session.vector("time")
+    measure.settled_levels(time, {node: session.vector(node) for node in HELD_NODES}, POWER_UP_REST, 1e-3)
+    # Every node seeds the solution, even those held only by capacitance that still drift
+    names = [match[1] for line in session.command("display") if (match := re.match(r"^\s*([^\s#]+)\s*:\s*voltage", line))]
+    return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in names if name != "time")
+
+
 def check_operating_point(session):
     """Levels of the held state, which must be the state just after reset (VZ at VREF1, holds at their taps)."""
     session.command("op")
-    level = {node: session.value(f"v({node})") for node in ("in", "vz", "vref1", "vref2", "vref1t", "vref2t", "out")}
+    level = {node: session.value(f"v({node})") for node in HELD_NODES}
     report(**{f"op_{node}_v": value for node, value in level.items()})
     offsets = measure.after_reset_offsets(level)
     report(**{f"op_{name}_mv": 1e3 * value for name, value in offsets.items()})

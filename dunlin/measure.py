@@ -96,6 +96,26 @@ def after_reset_offsets(level, limit=2e-3):
     return offsets
 
 
+def settled_levels(time, waveforms, window, tolerance):
+    """Final value of each waveform, which must have moved by at most tolerance over the last window."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or not time[-1] - time[0] > window > 0:
+        raise MeasureError(f"a record of {time[-1] - time[0] if len(time) else 0:g} s cannot show {window:g} s of rest")
+    if not waveforms:
+        raise MeasureError("no waveform to read")
+    start = time[-1] - window
+    levels, moving = {}, []
+    for name, values in waveforms.items():
+        values = _vectors(time, values)[1]
+        tail = values[time >= start]
+        levels[name] = float(values[-1])
+        if np.ptp(np.append(tail, np.interp(start, time, values))) > tolerance:
+            moving.append(name)
+    if moving:
+        raise MeasureError(f"{len(moving)} nodes still move by more than {tolerance * 1e3:g} mV, first {moving[0]}")
+    return levels
+
+
 # CHARGE RESPONSE
 
 def residue_pct(time, out, baseline_time, check_time, final_time):

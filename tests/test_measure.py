@@ -214,3 +214,30 @@ def test_after_reset_offsets_pass_and_fail():
         measure.after_reset_offsets(level | {"vref1": float("nan")})
     with pytest.raises(KeyError):
         measure.after_reset_offsets({"vz": 0.28})
+
+
+def test_settled_levels_reads_the_end_of_a_record():
+    time = np.linspace(0, 40e-6, 401)
+    rising = 0.3 * (1 - np.exp(-time / 2e-6))
+    levels = measure.settled_levels(time, {"a": rising, "b": 0.9 - rising}, 5e-6, 1e-4)
+    assert levels["a"] == pytest.approx(0.3, abs=1e-6)
+    assert levels["b"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_settled_levels_refuses_a_node_still_moving():
+    time = np.linspace(0, 40e-6, 401)
+    slow = 0.3 * (1 - np.exp(-time / 20e-6))
+    with pytest.raises(measure.MeasureError, match="still move"):
+        measure.settled_levels(time, {"fast": np.full_like(time, 0.5), "slow": slow}, 5e-6, 1e-4)
+    with pytest.raises(measure.MeasureError, match="still move"):
+        measure.settled_levels(time, {"slow": slow, "fast": np.full_like(time, 0.5)}, 5e-6, 1e-4)
+
+
+def test_settled_levels_refuses_short_or_empty_records():
+    time = np.linspace(0, 4e-6, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(time, {"a": np.zeros(41)}, 5e-6, 1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(np.linspace(0, 40e-6, 401), {}, 5e-6, 1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(np.linspace(0, 40e-6, 401), {"a": np.full(401, np.nan)}, 5e-6, 1e-4)
