@@ -27,11 +27,13 @@ def main():
     step, _ = channel.hit(session, code)
     gain = step / channel.FULL_SCALE_C
 
-    # Integrating state, held by the scaffolding; the detector's source carries the AC stimulus.
-    # Gmin stepping by factors of 3 rather than 10: with ngspice's default this operating point
-    # diverges at typical with the drawn core (design notes, Open findings).
+    # Integrating state, held by the scaffolding and seeded by the core's power-up; the detector's
+    # source carries the AC stimulus.
     # The large summary interval makes ngspice keep each source's integrated noise without printing it.
-    session.load(channel.deck("Dunlin noise", f".param rst=0 code={code}\nidet det 0 dc 0 ac 1\n.option gminfactor=3", top="core"))
+    body = f".param rst=0 code={code}\nidet det 0 dc 0 ac 1"
+    session.load(channel.deck("Dunlin power-up of the core in reset", body, top="core"))
+    nodesets = channel.power_up_nodesets(session)
+    session.load(channel.deck("Dunlin noise", f"{body}\n{nodesets}", top="core"))
     channel.check_operating_point(session)
     session.command("noise v(out) idet dec 20 1k 10meg 100000")
     total = session.value("onoise_total")
