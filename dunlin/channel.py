@@ -144,20 +144,28 @@ def test_step(session, code, plates=7):
     return measure.at(time, out, BASELINE) - measure.at(time, out, CHECK)
 
 
+# Nets that take other levels once reset is released, or that a source drives: RST and its buffer,
+# the reset switch's gate logic, and every source's own node
+RESET_DRIVEN = re.compile(r"^(rst|xbrst\.|xdut\.xrst\.)|_src$")
+
+
 def power_up_nodesets(session):
-    """.nodeset lines for every node of a core deck, from its power-up out of zero in the reset state.
+    """.nodeset lines for the nodes of a core deck, from its power-up out of zero in the reset state.
 
     At hot, fast corners ngspice's Newton iteration can run away on the way to the operating point
     of the held states, although the state exists (design notes, Open findings). The power-up
-    transient reaches it, and seeded with it the operating point converges at once.
+    transient reaches it, and seeded with it the operating point converges at once. Nodes that the
+    reset drives are left to the solver: seeded at their reset levels against an integrating deck,
+    they stopped the operating point at typical with trim code 1.
     """
     for command in ("alterparam rst=1", "alterparam vstart=0", "alterparam tramp=1u", "reset", f"tran 10n {POWER_UP} uic"):
         session.command(command)
     time = session.vector("time")
     measure.settled_levels(time, {node: session.vector(node) for node in HELD_NODES}, POWER_UP_REST, 1e-3)
-    # Every node seeds the solution, even those held only by capacitance that still drift
+    # Every other node seeds the solution, even those held only by capacitance that still drift
     names = [match[1] for line in session.command("display") if (match := re.match(r"^\s*([^\s#]+)\s*:\s*voltage", line))]
-    return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in names if name != "time")
+    seeded = [name for name in names if name != "time" and not RESET_DRIVEN.search(name)]
+    return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in seeded)
 
 
 def check_operating_point(session):
