@@ -7,7 +7,9 @@
 .param rst=0
 .param csa_v=0 csa_i=0 deb_v=0 deb_i=0
 
-vrst rst_src 0 {rst*vddd}
+* trel releases reset during a run, for the power-up that seeds the integrating state
+.param trel=1
+vrst rst_src 0 pwl(0 {rst*vddd} {trel} {rst*vddd} {trel+1n} 0)
 xbrst rst rst_src vddd 0 sg13g2_buf_1
 
 xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 csaout vz debout vref1 vref2 vref1t vref2t dunlin_core

@@ -56,14 +56,14 @@ def main():
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")
 
-    # OPERATING POINT SEEDED BY THE POWER-UP
-    session.load(channel.deck("Dunlin power-up of the core in reset", "", top="core"))
-    nodesets = channel.power_up_nodesets(session)
-    session.load(channel.deck("Dunlin loop stability, Tian probes at each amplifier output", nodesets, top="core"))
-    channel.check_operating_point(session)
-
-    for name, driver, load, start in LOOPS:
-        for state in (0, 1):
+    # OPERATING POINTS SEEDED BY THE POWER-UP, ONE STATE AT A TIME
+    for state in (0, 1):
+        session.load(channel.deck("Dunlin power-up of the core in reset", "", top="core"))
+        nodesets = channel.power_up_nodesets(session, state)
+        session.load(channel.deck("Dunlin loop stability, Tian probes at each amplifier output", nodesets, top="core"))
+        if state == 0:
+            channel.check_operating_point(session)
+        for name, driver, load, start in LOOPS:
             sweep(session, folder, name, driver, load, start, state)
 
     figures = {}

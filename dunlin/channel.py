@@ -144,28 +144,26 @@ def test_step(session, code, plates=7):
     return measure.at(time, out, BASELINE) - measure.at(time, out, CHECK)
 
 
-# Nets that take other levels once reset is released, or that a source drives: RST and its buffer,
-# the reset switch's gate logic, and every source's own node
-RESET_DRIVEN = re.compile(r"^(rst|xbrst\.|xdut\.xrst\.)|_src$")
-
-
-def power_up_nodesets(session):
-    """.nodeset lines for the nodes of a core deck, from its power-up out of zero in the reset state.
+def power_up_nodesets(session, state=0):
+    """.nodeset lines for every node of a core deck, from its power-up out of zero in the reset state.
 
     At hot, fast corners ngspice's Newton iteration can run away on the way to the operating point
     of the held states, although the state exists (design notes, Open findings). The power-up
-    transient reaches it, and seeded with it the operating point converges at once. Nodes that the
-    reset drives are left to the solver: seeded at their reset levels against an integrating deck,
-    they stopped the operating point at typical with trim code 1.
+    transient reaches it, and seeded with it the operating point converges at once. For the
+    integrating state (state 0) the run goes on for POWER_UP_REST after reset is released, so that
+    the shunt strings that reset ties to the network float to their own levels: seeded at their reset
+    levels, they stopped the operating point at typical with trim codes 1 and 7.
     """
-    for command in ("alterparam rst=1", "alterparam vstart=0", "alterparam tramp=1u", "reset", f"tran 10n {POWER_UP} uic"):
+    release = POWER_UP if state == 0 else 1
+    for command in ("alterparam rst=1", f"alterparam trel={release}", "alterparam vstart=0", "alterparam tramp=1u", "reset",
+                    f"tran 10n {POWER_UP + POWER_UP_REST} uic"):
         session.command(command)
     time = session.vector("time")
-    measure.settled_levels(time, {node: session.vector(node) for node in HELD_NODES}, POWER_UP_REST, 1e-3)
-    # Every other node seeds the solution, even those held only by capacitance that still drift
+    held = time <= POWER_UP
+    measure.settled_levels(time[held], {node: session.vector(node)[held] for node in HELD_NODES}, POWER_UP_REST, 1e-3)
+    # Every node seeds the solution, even those held only by capacitance that still drift
     names = [match[1] for line in session.command("display") if (match := re.match(r"^\s*([^\s#]+)\s*:\s*voltage", line))]
-    seeded = [name for name in names if name != "time" and not RESET_DRIVEN.search(name)]
-    return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in seeded)
+    return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in names if name != "time")
 
 
 def check_operating_point(session):
