@@ -9,7 +9,7 @@
 vrst rst_src 0 pulse({vddd} 0 {wrst} 1n 1n {frame-wrst-2n} {frame})
 xbrst rst rst_src vddd 0 sg13g2_buf_1
 
-xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 dunlin_channel
+xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 pd dunlin_channel
 
 * No .nodeset: with the drawn core, the starting guesses at the reset levels lost the operating
 * point of the stability bench at ff, 1.32 V, 85 C, and the transient fallback then landed on a

@@ -10,7 +10,7 @@
 vrst rst_src 0 {rst*vddd}
 xbrst rst rst_src vddd 0 sg13g2_buf_1
 
-xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 csaout vz debout vref1 vref2 vref1t vref2t dunlin_core
+xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 csaout vz debout vref1 vref2 vref1t vref2t pd dunlin_core
 
 * No .nodeset, as in channel.spice.
 

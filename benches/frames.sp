@@ -40,7 +40,7 @@ xbbusy busy busy_a vddd 0 sg13g2_buf_1
 csample sample 0 20f
 cbusy busy 0 20f
 
-xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 dunlin_channel
+xdut in out vdda 0 rst plate0 plate1 plate2 testh testl trim0 trim1 trim2 pd dunlin_channel
 
 .control
 set num_threads=1

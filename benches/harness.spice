@@ -14,6 +14,13 @@ rdda vdda_src vdda 0.5
 vddd vddd_src 0 {vddd}
 rddd vddd_src vddd 0.5
 
+* POWER-DOWN
+* PD is in the VDDA domain. It rises at tpdon and falls at tpdoff, both past every run unless a
+* deck moves them.
+.param tpdon=1 tpdoff=2
+vpd pd_src 0 pwl(0 0 {tpdon} 0 {tpdon+1n} {vdd} {tpdoff} {vdd} {tpdoff+1n} 0)
+rpd pd_src pd 1k
+
 * TESTER LEVELS AND STATIC TRIM
 vtesth testh_src 0 {testh}
 rtesth testh_src testh 50

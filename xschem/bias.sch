@@ -12,6 +12,7 @@ C {opin.sym} -400 -320 0 0 {name=p5 lab=IB_RST}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=VREF1T}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VREF2T}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=VL}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=PD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {core mirror, I0 = 2.5 uA} -40 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=VCN}
@@ -47,9 +48,9 @@ T {22 kOhm, I0 R = n UT ln 4} 1660 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -30 0 1 {name=l21 lab=NS}
 C {lab_pin.sym} 1700 30 0 1 {name=l22 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MS1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {releases X once the string is up} -40 330 0 0 0.2 0.2 {}
+T {releases X once MP1 conducts; VCN drives it far harder than the string tap at the slow, cold corner} -40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=X}
-C {lab_pin.sym} -20 260 0 0 {name=l24 lab=VREF2T}
+C {lab_pin.sym} -20 260 0 0 {name=l24 lab=VCN}
 C {lab_pin.sym} 20 290 0 1 {name=l25 lab=VSSA}
 C {lab_pin.sym} 20 260 0 1 {name=l26 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 260 0 0 {name=MS2 w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -60,7 +61,7 @@ C {lab_pin.sym} 360 230 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 360 260 0 1 {name=l30 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {start-up injector} 640 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 230 0 1 {name=l31 lab=GP}
+C {lab_pin.sym} 700 230 0 1 {name=l31 lab=XS}
 C {lab_pin.sym} 660 260 0 0 {name=l32 lab=X}
 C {lab_pin.sym} 700 290 0 1 {name=l33 lab=GN}
 C {lab_pin.sym} 700 260 0 1 {name=l34 lab=VSSA}
@@ -157,3 +158,65 @@ C {lab_pin.sym} 1700 1070 0 1 {name=l92 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l93 lab=X}
 C {lab_pin.sym} 0 1330 0 1 {name=l94 lab=VSSA}
+T {POWER-DOWN} -400 1500 0 0 0.2 0.2 {}
+T {PD high stops the core, the string and every output, and precharges X so that the injector restarts the core when PD falls} -400 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPDI w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD inverter, long for little crowbar current on a slow PD edge} -40 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1630 0 1 {name=l95 lab=PDB}
+C {lab_pin.sym} -20 1600 0 0 {name=l96 lab=PD}
+C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=VDDA}
+C {lab_pin.sym} 20 1600 0 1 {name=l98 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=MNDI w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PD inverter} 300 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1570 0 1 {name=l99 lab=PDB}
+C {lab_pin.sym} 320 1600 0 0 {name=l100 lab=PD}
+C {lab_pin.sym} 360 1630 0 1 {name=l101 lab=VSSA}
+C {lab_pin.sym} 360 1600 0 1 {name=l102 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1600 0 0 {name=MPG w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {GP to VDDA: MP1, MP2 and the string feed off; long for little leakage into GP} 640 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1630 0 1 {name=l103 lab=GP}
+C {lab_pin.sym} 660 1600 0 0 {name=l104 lab=PDB}
+C {lab_pin.sym} 700 1570 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} 700 1600 0 1 {name=l106 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1600 0 0 {name=MNG w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {GN to VSSA: MN1, MN2 and the output sinks off; long for little leakage out of GN} 980 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 1570 0 1 {name=l107 lab=GN}
+C {lab_pin.sym} 1000 1600 0 0 {name=l108 lab=PD}
+C {lab_pin.sym} 1040 1630 0 1 {name=l109 lab=VSSA}
+C {lab_pin.sym} 1040 1600 0 1 {name=l110 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1600 0 0 {name=MS4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens the injector in PD; twice MS3's width so it barely weakens it} 1320 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 1570 0 1 {name=l111 lab=GP}
+C {lab_pin.sym} 1340 1600 0 0 {name=l112 lab=PDB}
+C {lab_pin.sym} 1380 1630 0 1 {name=l113 lab=XS}
+C {lab_pin.sym} 1380 1600 0 1 {name=l114 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=MPX w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharges X in PD; MS1 is off there, so a small device does} 1660 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 1630 0 1 {name=l115 lab=X}
+C {lab_pin.sym} 1680 1600 0 0 {name=l116 lab=PDB}
+C {lab_pin.sym} 1720 1570 0 1 {name=l117 lab=VDDA}
+C {lab_pin.sym} 1720 1600 0 1 {name=l118 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1860 0 0 {name=MPU1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IB_CSA to VDDA: the load's pMOS diode and its mirrors off; long for little leakage into the pin} -40 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1890 0 1 {name=l119 lab=IB_CSA}
+C {lab_pin.sym} -20 1860 0 0 {name=l120 lab=PDB}
+C {lab_pin.sym} 20 1830 0 1 {name=l121 lab=VDDA}
+C {lab_pin.sym} 20 1860 0 1 {name=l122 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1860 0 0 {name=MPU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IB_DEB to VDDA, as MPU1} 300 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1890 0 1 {name=l123 lab=IB_DEB}
+C {lab_pin.sym} 320 1860 0 0 {name=l124 lab=PDB}
+C {lab_pin.sym} 360 1830 0 1 {name=l125 lab=VDDA}
+C {lab_pin.sym} 360 1860 0 1 {name=l126 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1860 0 0 {name=MPU3 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IB_RST to VDDA, as MPU1} 640 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1890 0 1 {name=l127 lab=IB_RST}
+C {lab_pin.sym} 660 1860 0 0 {name=l128 lab=PDB}
+C {lab_pin.sym} 700 1830 0 1 {name=l129 lab=VDDA}
+C {lab_pin.sym} 700 1860 0 1 {name=l130 lab=VDDA}
+C {sg13g2_pr/cap_cpara.sym} 1020 1860 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1020 1830 0 1 {name=l131 lab=PDB}
+C {lab_pin.sym} 1020 1890 0 1 {name=l132 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1360 1860 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1360 1830 0 1 {name=l133 lab=XS}
+C {lab_pin.sym} 1360 1890 0 1 {name=l134 lab=VSSA}
