@@ -347,20 +347,20 @@ rect m1 73.6 93.24 74.05 93.9
 stack 73.83 93.65 1 4
 
 # START-UP SWITCHES, PMOS HALVES, AND THE BIAS MIRRORS
-mos mss sg13_lv_pmos 47.5 95.1 10 1 2 top
-mos msu sg13_lv_pmos 51.5 95.1 10 1 2 top
-rect m1 [sd mss 2] 105.24 [sd msu 0] 105.4
-gatevia mss 51.03 top 4
-rect m3 47.5 95.6 54.56 99.6
-taps mss {0 2} 95.6 99.6
-taps msu {0 2} 95.6 99.6
-rect m3 48.5 100.6 50.4 104.6
-taps mss {1} 100.6 104.6
-rect m3 52.5 100.6 54.4 104.6
-taps msu {1} 100.6 104.6
-stack 48.0 97.6 3 4
-stack 49.9 102.6 3 4
-stack 53.9 102.6 3 4
+mos mss sg13_lv_pmos 47.5 95.1 2.5 1 2 top
+mos msu sg13_lv_pmos 51.5 95.1 2.5 1 2 top
+rect m1 [sd mss 2] 97.74 [sd msu 0] 97.9
+set switchtop [gatevia mss 51.03 top 4]
+rect m3 47.5 95.35 54.56 96.25
+taps mss {0 2} 95.35 96.25
+taps msu {0 2} 95.35 96.25
+rect m3 48.5 96.5 50.4 97.35
+taps mss {1} 96.5 97.35
+rect m3 52.5 96.5 54.4 97.35
+taps msu {1} 96.5 97.35
+stack 48.0 95.8 3 4
+stack 49.9 96.92 3 4
+stack 53.9 96.92 3 4
 
 mos mip sg13_lv_pmos 63.0 95.1 0.5 2 1 top viasrc 0 viadrn 0
 mos mb0 sg13_lv_pmos 66.3 95.1 2.1 0.3 1 top
@@ -448,10 +448,10 @@ riser 38.0 120.4 VBN1D
 riser 36.0 116.15 VBN1D
 riser 42.5 114.2 VBN1D
 riser 40.6 116.15 VBN2D
-riser 48.0 97.6 GT
-riser 49.9 102.6 GS
-riser 51.03 105.65 TMB
-riser 53.9 102.6 IBIAS
+riser 48.0 95.8 GT
+riser 49.9 96.92 GS
+riser 51.03 $switchtop TMB
+riser 53.9 96.92 IBIAS
 riser 56.0 110.1 VBN1D
 riser 57.9 115.1 VBN1
 riser 59.9 73.8 VBN2D
@@ -467,9 +467,72 @@ riser [gate mbt 1] $y GS
 rect m2 0.3 68.0 0.7 125.0
 rect via2 0.4 124.7 0.6 124.9
 
+# BIAS DETECTOR
+# A row above the bias tracks: nMOS on a substrate strip, pMOS in a well strip over them
+ptap 3.5 132.0 75.2 132.3
+mos mds sg13_lv_nmos 4.0 132.8 0.3 40 1 top viasrc 0 viadrn 0
+mos mod sg13_lv_nmos 47.0 132.8 0.3 8 1 top viasrc 0 viadrn 0
+mos mind sg13_lv_nmos 57.5 132.8 0.5 0.5 1 top viasrc 0 viadrn 0
+strap mds {0} 132.0
+strap mod {1} 132.0
+strap mind {1} 132.0
+rect m1 4.8 133.24 5.2 134.3
+
+ntap 1.91 134.2 72.0 134.5
+rect nwell 1.6 133.9 72.3 138.2
+mos mbd sg13_lv_pmos 47.0 134.9 2.1 0.3 1 top viasrc 0 viadrn 0
+mos mipd sg13_lv_pmos 50.0 134.9 0.5 0.5 1 top viasrc 0 viadrn 0
+mos mpu sg13_lv_pmos 53.0 134.9 0.5 0.5 1 top viasrc 0 viadrn 0
+strap mbd {0} 134.2
+strap mipd {0} 134.2
+strap mpu {0} 134.2
+
+# DET on Metal3 above the pMOS, dropping to each gate and drain
+rect m3 44.33 136.1 58.7 136.5
+rect m1 [expr {[sd mds 1] - 0.2}] 132.72 [expr {[sd mds 1] + 0.2}] 133.06
+rect via1 [expr {[sd mds 1] - 0.1}] 132.79 [expr {[sd mds 1] + 0.1}] 132.99
+rect m2 [expr {[sd mds 1] - 0.2}] 132.72 [expr {[sd mds 1] + 0.2}] 136.5
+rect via2 [expr {[sd mds 1] - 0.1}] 136.2 [expr {[sd mds 1] + 0.1}] 136.4
+stack [sd mbd 1] 136.3 1 3
+foreach device {mipd mpu} {
+    set x [gate $device 0]
+    rect m1 [expr {$x - 0.2}] 135.54 [expr {$x + 0.2}] 136.55
+    stack $x 136.3 1 3
+}
+rect m1 57.9 133.44 58.7 133.85
+rect via1 58.4 133.55 58.6 133.75
+rect m2 58.3 133.45 58.7 136.5
+rect via2 58.4 136.2 58.6 136.4
+
+# DETB from the inverter to the MOD gate and the MIND drain
+rect via1 [expr {[sd mipd 1] - 0.1}] 135.05 [expr {[sd mipd 1] + 0.1}] 135.25
+rect m2 [expr {[sd mipd 1] - 0.2}] 132.85 [expr {[sd mipd 1] + 0.2}] 135.35
+rect m1 [expr {[sd mipd 1] - 0.2}] 133.24 [expr {[sd mipd 1] + 0.2}] 133.7
+rect via1 [expr {[sd mipd 1] - 0.1}] 133.4 [expr {[sd mipd 1] + 0.1}] 133.6
+rect m2 [expr {[sd mipd 1] - 0.2}] 132.85 [expr {[sd mind 0] + 0.2}] 133.25
+rect via1 [expr {[sd mind 0] - 0.1}] 132.95 [expr {[sd mind 0] + 0.1}] 133.15
+
+# TM, IBIAS and OUT down to the core
+stack [sd mpu 1] 135.15 1 3
+rect m3 [expr {[sd mpu 1] - 0.2}] 134.95 64.64 135.35
+rect m4 64.04 121.0 64.64 135.35
+stack 64.34 135.15 3 4
+set x [gate mbd 0]
+rect m1 [expr {$x - 0.2}] 137.14 [expr {$x + 0.2}] 137.95
+stack $x 137.7 1 3
+rect m3 [expr {$x - 0.2}] 137.5 54.1 137.9
+rect m4 53.6 128.2 54.2 137.9
+stack 53.9 137.7 3 4
+rect m4 45.7 105.7 46.3 133.15
+rect m1 45.8 132.75 [expr {[sd mod 0] + 0.13}] 133.06
+rect m1 45.8 132.75 46.2 133.15
+stack 46.0 132.95 1 4
+
 # SUPPLIES
-rect m4 1.0 0 2.4 131.5
-rect m4 75.0 1.6 76.0 131.5
+rect m4 1.0 0 2.4 138.5
+rect m4 75.0 1.6 76.0 138.5
+stack 2.1 134.35 1 4
+stack 74.85 132.15 1 4
 rect m4 1.0 0 113.5 1.0
 stack 2.1 94.45 1 4
 rect via1 27.8 15.9 28.0 16.1
@@ -525,17 +588,17 @@ proc head {x i net} {
     rect m2 [expr {$cx - 0.2}] [expr {min($y, $rtop) - 0.3}] [expr {$cx + 0.2}] [expr {max($y, $rtop) + 0.3}]
     rect via2 [expr {$cx - 0.1}] [expr {$y - 0.1}] [expr {$cx + 0.1}] [expr {$y + 0.1}]
 }
-chain rk 81.05 60.625 8
+chain rk 81.05 60.625 4
 chain rg 89.41 77.25 12
 chain rfs 101.69 77.125 40
 head 81.05 0 VBN1D
-head 81.05 7 VBN1
+head 81.05 3 VBN1
 head 89.41 0 VBN2D
 head 89.41 11 VBN2
 head 101.69 0 IBIAS
 head 101.69 19 GT
 head 101.69 39 GS
-foreach {net x} {VBN1D 81.3 VBN1 88.2 VBN2D 89.7 IBIAS 102.0 GT 121.5 GS 176.7 TM 161.7 VBN2 150.7} {
+foreach {net x} {VBN1D 81.3 VBN1 84.3 VBN2D 89.7 IBIAS 102.0 GT 121.5 GS 176.7 TM 161.7 VBN2 150.7} {
     set y [dict get $track $net]
     rect m3 77 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 }
@@ -602,8 +665,8 @@ proc pin {name layer x1 y1 x2 y2} {
     select area label
     port make
 }
-pin VDDA m4 1.0 130.5 2.4 131.5
-pin VSSA m4 75.0 130.5 76.0 131.5
+pin VDDA m4 1.0 137.5 2.4 138.5
+pin VSSA m4 75.0 137.5 76.0 138.5
 pin INP m2 0 13.7 1.0 14.1
 pin INN m1 37.5 0 38.5 0.5
 pin OUT m5 45.8 76.65 47.0 77.45

@@ -191,10 +191,10 @@ C {sg13g2_pr/cap_cmim.sym} 1780 600 0 0 {name=CF4 model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1780 570 0 1 {name=l293 lab=GT}
 C {lab_pin.sym} 1780 630 0 1 {name=l294 lab=VDDA}
 T {four 30 um units, 5.4 pF to VDDA, so the supply still tracks} 1640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 2500 0 0 {name=RK w=0.5e-6 l=485e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 2500 0 0 {name=RK w=0.5e-6 l=242.5e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2470 0 1 {name=l131 lab=VBN1D}
 C {lab_pin.sym} 1600 2530 0 1 {name=l132 lab=VBN1}
-T {1.6 MOhm, 8 kHz with the sink gates, low for their gate leakage} 1640 2490 0 0 0.2 0.2 {}
+T {0.8 MOhm, 16 kHz with the sink gates; low for their gate leakage, and short so that the sinks follow a slow supply ramp} 1640 2490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RG1 w=0.5e-6 l=309e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2670 0 1 {name=l133 lab=VBN2D}
 C {lab_pin.sym} 1600 2730 0 1 {name=l134 lab=RG_1}
@@ -229,12 +229,12 @@ C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CS model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 2800 570 0 1 {name=l195 lab=GS}
 C {lab_pin.sym} 2800 630 0 1 {name=l196 lab=VDDA}
 T {1.35 pF to VDDA} 2840 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MSS l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MSS l=1u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l197 lab=TMB}
 C {lab_pin.sym} 3220 930 0 1 {name=l198 lab=GS}
 C {lab_pin.sym} 3220 870 0 1 {name=l199 lab=GT}
 C {lab_pin.sym} 3220 900 0 1 {name=l200 lab=VDDA}
-T {shorts RS until TM falls} 3160 940 0 0 0.2 0.2 {}
+T {shorts RS until TM falls; a quarter of the nMOS half, since its channel charge kicks GS at release} 3160 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MSSN l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 900 0 0 {name=l201 lab=TM}
 C {lab_pin.sym} 3620 870 0 1 {name=l202 lab=GS}
@@ -242,13 +242,13 @@ C {lab_pin.sym} 3620 930 0 1 {name=l203 lab=GT}
 C {lab_pin.sym} 3620 900 0 1 {name=l204 lab=VSSA}
 T {shorts RS until TM falls} 3560 940 0 0 0.2 0.2 {}
 T {START-UP BYPASS} 1600 800 0 0 0.2 0.2 {}
-T {CT lifts TM with VDDA at power-up, so the filter resistors stay shorted until MTD discharges it} 1600 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MSU l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPU holds TM at VDDA while no bias current flows, at power-up and in power-down, so the filter resistors stay shorted until MTD discharges TM} 1600 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MSU l=1u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l205 lab=TMB}
 C {lab_pin.sym} 1620 930 0 1 {name=l206 lab=GT}
 C {lab_pin.sym} 1620 870 0 1 {name=l207 lab=IBIAS}
 C {lab_pin.sym} 1620 900 0 1 {name=l208 lab=VDDA}
-T {shorts RF until TM falls} 1560 940 0 0 0.2 0.2 {}
+T {shorts RF until TM falls; a quarter of the nMOS half, since its channel charge kicks GT at release} 1560 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MSUN l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l209 lab=TM}
 C {lab_pin.sym} 2020 870 0 1 {name=l210 lab=GT}
@@ -270,7 +270,7 @@ T {shorts RG until TM falls, long for a low Vth} 2760 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1100 0 0 {name=CT model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1070 0 1 {name=l221 lab=TM}
 C {lab_pin.sym} 1600 1130 0 1 {name=l222 lab=VDDA}
-T {0.34 pF, releases the filters 5 to 10 us after the bias starts} 1640 1090 0 0 0.2 0.2 {}
+T {0.34 pF timer capacitance, releases the filters 5 to 10 us after the bias starts} 1640 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MTD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1100 0 0 {name=l223 lab=VBN1D}
 C {lab_pin.sym} 2020 1070 0 1 {name=l224 lab=TM}
@@ -324,3 +324,41 @@ C {sg13g2_pr/cap_cmim.sym} 2400 1900 0 0 {name=CB model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 2400 1870 0 1 {name=l255 lab=VBNO}
 C {lab_pin.sym} 2400 1930 0 1 {name=l256 lab=VSSA}
 T {1 pF keeps the booster below the reset crossover} 2440 1890 0 0 0.2 0.2 {}
+T {BIAS DETECTOR} 1600 1200 0 0 0.2 0.2 {}
+T {DET is low while IBIAS carries no current, which re-arms the bypass and holds OUT at VSSA} 1600 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MBD l=0.3u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1300 0 0 {name=l303 lab=IBIAS}
+C {lab_pin.sym} 1620 1330 0 1 {name=l304 lab=DET}
+C {lab_pin.sym} 1620 1270 0 1 {name=l305 lab=VDDA}
+C {lab_pin.sym} 1620 1300 0 1 {name=l306 lab=VDDA}
+T {one unit, 2.6 to 10 uA, at least 2.6 times MDS at every corner} 1560 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MDS l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1300 0 0 {name=l307 lab=VDDA}
+C {lab_pin.sym} 2020 1270 0 1 {name=l308 lab=DET}
+C {lab_pin.sym} 2020 1330 0 1 {name=l309 lab=VSSA}
+C {lab_pin.sym} 2020 1300 0 1 {name=l310 lab=VSSA}
+T {weak sink that needs no bias, about 1 uA; 0.3 um wide, because the Magic generator breaks the Metal1 rules on a narrower one} 1960 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=MPU l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 1300 0 0 {name=l311 lab=DET}
+C {lab_pin.sym} 2420 1330 0 1 {name=l312 lab=TM}
+C {lab_pin.sym} 2420 1270 0 1 {name=l313 lab=VDDA}
+C {lab_pin.sym} 2420 1300 0 1 {name=l314 lab=VDDA}
+T {arms the bypass; long for little leakage into TM} 2360 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=MIPD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 1300 0 0 {name=l315 lab=DET}
+C {lab_pin.sym} 2820 1330 0 1 {name=l316 lab=DETB}
+C {lab_pin.sym} 2820 1270 0 1 {name=l317 lab=VDDA}
+C {lab_pin.sym} 2820 1300 0 1 {name=l318 lab=VDDA}
+T {long, little crowbar current} 2760 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1300 0 0 {name=MIND l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1300 0 0 {name=l319 lab=DET}
+C {lab_pin.sym} 3220 1270 0 1 {name=l320 lab=DETB}
+C {lab_pin.sym} 3220 1330 0 1 {name=l321 lab=VSSA}
+C {lab_pin.sym} 3220 1300 0 1 {name=l322 lab=VSSA}
+T {long, little crowbar current} 3160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1300 0 0 {name=MOD l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 1300 0 0 {name=l323 lab=DETB}
+C {lab_pin.sym} 3620 1270 0 1 {name=l324 lab=OUT}
+C {lab_pin.sym} 3620 1330 0 1 {name=l325 lab=VSSA}
+C {lab_pin.sym} 3620 1300 0 1 {name=l326 lab=VSSA}
+T {holds OUT, and IN through S1, near VSSA against leakage; weak, so that it never fights the output stage on the way to an operating point} 3560 1340 0 0 0.2 0.2 {}
