@@ -241,3 +241,40 @@ def test_settled_levels_refuses_short_or_empty_records():
         measure.settled_levels(np.linspace(0, 40e-6, 401), {}, 5e-6, 1e-4)
     with pytest.raises(measure.MeasureError):
         measure.settled_levels(np.linspace(0, 40e-6, 401), {"a": np.full(401, np.nan)}, 5e-6, 1e-4)
+
+
+# POWER-DOWN
+
+def test_mean_over_a_window():
+    time = np.linspace(0, 20e-6, 2001)
+    current = np.where(time < 10e-6, 300.0, 0.6)
+    assert measure.mean_over(time, current, 12e-6, 20e-6) == pytest.approx(0.6)
+    # half the window at each level
+    assert measure.mean_over(time, current, 5e-6, 15e-6) == pytest.approx(150.3, rel=1e-3)
+    ramp = time * 1e6
+    assert measure.mean_over(time, ramp, 2e-6, 6e-6) == pytest.approx(4.0)
+
+
+def test_mean_over_refuses_empty_and_sparse_windows():
+    time = np.linspace(0, 20e-6, 21)
+    current = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, current, 5e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, current, 2e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, current[:-1], 0, 20e-6)
+
+
+def test_first_full_frame_after_a_hold():
+    # baseline 2.5 us into each 10 us frame, frames from 10.7 us
+    samples = []
+    for frame in range(6):
+        samples += [10.7e-6 + 10e-6 * frame + 2.5e-6, 10.7e-6 + 10e-6 * frame + 5e-6]
+    assert measure.first_full_frame(samples, 55e-6, 2.5e-6) == 5
+    assert measure.first_full_frame(samples, 50.7e-6, 2.5e-6) == 4
+    assert measure.first_full_frame(samples, 0, 2.5e-6) == 0
+    with pytest.raises(MeasureError):
+        measure.first_full_frame(samples, 61e-6, 2.5e-6)
+    with pytest.raises(MeasureError):
+        measure.first_full_frame(samples[:-1], 0, 2.5e-6)
