@@ -471,8 +471,8 @@ rect via2 0.4 124.7 0.6 124.9
 # A row above the bias tracks: nMOS on a substrate strip, pMOS in a well strip over them
 ptap 3.5 132.0 75.2 132.3
 mos mds sg13_lv_nmos 4.0 132.8 0.3 40 1 top viasrc 0 viadrn 0
-mos mod sg13_lv_nmos 47.0 132.8 0.3 8 1 top viasrc 0 viadrn 0
-mos mind sg13_lv_nmos 57.5 132.8 0.5 0.5 1 top viasrc 0 viadrn 0
+mos mod sg13_lv_nmos 47.0 132.8 0.3 16 1 top viasrc 0 viadrn 0
+mos mind sg13_lv_nmos 65.0 132.8 0.5 0.5 1 top viasrc 0 viadrn 0
 strap mds {0} 132.0
 strap mod {1} 132.0
 strap mind {1} 132.0
@@ -488,7 +488,7 @@ strap mipd {0} 134.2
 strap mpu {0} 134.2
 
 # DET on Metal3 above the pMOS, dropping to each gate and drain
-rect m3 44.33 136.1 58.7 136.5
+rect m3 44.33 136.1 66.2 136.5
 rect m1 [expr {[sd mds 1] - 0.2}] 132.72 [expr {[sd mds 1] + 0.2}] 133.06
 rect via1 [expr {[sd mds 1] - 0.1}] 132.79 [expr {[sd mds 1] + 0.1}] 132.99
 rect m2 [expr {[sd mds 1] - 0.2}] 132.72 [expr {[sd mds 1] + 0.2}] 136.5
@@ -499,10 +499,10 @@ foreach device {mipd mpu} {
     rect m1 [expr {$x - 0.2}] 135.54 [expr {$x + 0.2}] 136.55
     stack $x 136.3 1 3
 }
-rect m1 57.9 133.44 58.7 133.85
-rect via1 58.4 133.55 58.6 133.75
-rect m2 58.3 133.45 58.7 136.5
-rect via2 58.4 136.2 58.6 136.4
+rect m1 65.4 133.44 66.2 133.85
+rect via1 65.9 133.55 66.1 133.75
+rect m2 65.8 133.45 66.2 136.5
+rect via2 65.9 136.2 66.1 136.4
 
 # DETB from the inverter to the MOD gate and the MIND drain
 rect via1 [expr {[sd mipd 1] - 0.1}] 135.05 [expr {[sd mipd 1] + 0.1}] 135.25

@@ -356,7 +356,7 @@ C {lab_pin.sym} 3220 1270 0 1 {name=l320 lab=DETB}
 C {lab_pin.sym} 3220 1330 0 1 {name=l321 lab=VSSA}
 C {lab_pin.sym} 3220 1300 0 1 {name=l322 lab=VSSA}
 T {long, little crowbar current} 3160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1300 0 0 {name=MOD l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1300 0 0 {name=MOD l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 1300 0 0 {name=l323 lab=DETB}
 C {lab_pin.sym} 3620 1270 0 1 {name=l324 lab=OUT}
 C {lab_pin.sym} 3620 1330 0 1 {name=l325 lab=VSSA}
