@@ -12,7 +12,6 @@ from dunlin import measure  # noqa: E402
 from dunlin.channel import report  # noqa: E402
 from startup_post import LIVE_UA  # noqa: E402
 
-PD_ON = 2e-6
 PD_OFF = 22e-6
 # The current in power-down is read over the last 10 us before PD falls
 WINDOW = 10e-6

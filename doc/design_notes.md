@@ -291,6 +291,78 @@ Failures met on the way, from the model bench at typical on the drawn core:
   Fix: Rz's own current noise across Rz and a white source at the de-boost input, each placed where
   it acts, with the densities fitted by non-negative least squares; the fit then gives 265 e-.
 
+## Power-down
+
+PD is a VDDA-domain input, high for off. In the bias block an inverter makes PDB, and PD pulls GP to
+VDDA and GN to VSSA, so the core, the reference string and the three output mirrors stop. MS4 opens
+the start-up injector, MPX precharges X, and MPU1 to MPU3 pull the three bias outputs to VDDA. With
+IBIAS at VDDA, csa_ota's detector (MBD against the long sink MDS) drops DET. MPU then holds TM at
+VDDA, which shorts RF, RS, RK and RG again, and MOD holds OUT near VSSA. RST is held high around
+power-down, so IN follows OUT through S1, and the holds follow their taps to VSSA. When PD falls the
+bias restarts through the injector, DET rises once MBD outruns MDS, and MTD discharges TM as at
+power-up. The same detector arms the bypass on every supply ramp, fast or slow.
+
+Figures, from `signoff sim signoff/dunlin.toml BENCH --corner C` with csa_ota, zp_network and
+reset_switch extracted and the other blocks schematic:
+
+| figure | typical | slow | fast | bench |
+|---|---|---|---|---|
+| supply current with PD high, uA | 0.69 | 0.31 | 7.57 | powerdown |
+| IN with PD high, mV | 16.2 | 10.6 | 50.5 | powerdown |
+| wake-up after PD falls, us | 3.90 | 6.70 | 1.95 | powerdown |
+| start-up on a 100 us VDDA ramp, after the ramp, us | 0.45 | 0 | 7.63 | ramp |
+| first full frame after PD in the sweep, % FS | 0.14 | 0.61 | 0.51 | pdsweep |
+
+The current at fast is leakage of the wide devices at 85 C. The row holds at typical only and the
+stretch row prints it at the other corners.
+
+The power-down and ramp benches also ran once at four crossings, outside CI (a scratch
+configuration build/cross.toml with the channel's cells and its own corners, not committed):
+
+| crossing | current with PD high, uA | wake-up, us | 100 us ramp, us |
+|---|---|---|---|
+| ss, 1.08 V, 85 C, res and cap wcs | 0.90 | 4.51 | 12.17 |
+| ff, 1.08 V, 85 C, res and cap bcs | 5.25 | 1.97 | 19.96 |
+| ff, 1.32 V, -20 C, res and cap bcs | 1.20 | 2.94 | 0 |
+| ss, 1.08 V, -20 C, res and cap bcs | 0.31 | 3.29 | 1.89 |
+
+The ramp at ff, 1.08 V, 85 C meets the start-up limit by 0.04 us. There MBD outruns MDS while
+VDDA is below 0.2 V, so DET follows VDDA from early in the ramp and TM never rises above 0.18 V
+(the channel already draws 24 uA at 0.32 V). The bypass is thus barely armed, and VBN1 follows the rest of the ramp through RK, still
+creeping by 1 mV in 5 us at the end of the run. A longer timer or a lower RK would buy margin at
+some cost in ENC and area. Neither was tried.
+
+- **Leaving power-down did not re-arm the filter bypass.** CT lifted TM only on a fast VDDA ramp, so
+  after PD the tail gate came back through RF and CF and the sink gates through RK, which the design
+  review estimated at 75 to 125 us. Fix: the bias detector arms TM whenever IBIAS carries no current.
+- **A slow supply ramp missed the bypass too.** With VDDA ramped in 100 us, MTD discharged TM during
+  the ramp, and an earlier run of the ramp bench found the supply current at typical still 7 % short
+  30 us after the ramp ended. The detector holds TM up until the bias flows. With the detector's
+  first sizes and RK at 1.6 MOhm the ramp still took 22.9 us at typical (schematic csa_ota), against
+  7.6 us with RK halved. Fix: RK at 0.8 MOhm. With the final sizes, extracted, it takes 0.45 us.
+- **Wide pMOS halves of the bypass switches left the bias short after release.** With MSS and MSU at
+  20 um the supply current was still 3.3 % low 30 us after PD fell (typical, schematic csa_ota), and
+  the 100 us ramp took 11.1 us against 7.6. We put this down to their channel charge, which kicks
+  GS and GT when TM falls. Fix: MSS and MSU at a quarter of the nMOS width.
+- **The detector's margin was 1.27 at the slow corner.** MDS at 0.15/40 um draws 0.47 uA at ss,
+  1.08 V, -20 C, and MBD at a quarter unit only 0.60 uA there (a deck of the two devices on the
+  kit's models, not committed).
+  The 0.15 um device also broke Magic's Metal1 spacing and area rules. Fix: MDS at 0.3/40 um (about
+  1 uA) and MBD at one unit (2.6 uA at slow), so the ratio is at least 2.6 at every corner. MBD costs
+  2.6 to 10 uA of supply current.
+- **With MOD at 0.3/8 um the csa_ota configuration lost the stability bench's operating point at
+  fast.** The seeded operating point, gmin stepping, source stepping and the transient fallback all
+  failed at ff, 1.32 V, 85 C (`signoff sim signoff/csa_ota.toml stability --corner fast`), while the
+  channel configuration converged. With MOD left out, or at 0.3/16 um, the same seeds converged.
+  MOD is off in the held state, so we take this for the fragile operating point of Open findings,
+  whose cause is still not found. Fix: MOD at 0.3/16 um, which still holds OUT near VSSA in power-down.
+- **The power-down current rang from point to point.** With trapezoidal integration the nearly idle
+  channel swung the supply by 3.6 uA between time points at fast, around the right mean. The
+  power-down bench uses Gear integration.
+- dunlin_seq does not take PD yet. Until it does, the sweep deck holds RST high from PD rising to
+  20 us after it falls through a kit OR gate on the sequencer's RST, and the sweep runs on, so the
+  frames of codes 1 to 4 are lost and code 5 is the one judged.
+
 ## Tools
 
 - ngSpice_nospiceinit in the shared library crashes the process, and the library does not read the

@@ -1,7 +1,7 @@
 # csa_ota layout
 
 The block is drawn by layout/csa_ota.tcl with the kit's Magic generators and plain wiring. It is a
-177.8 x 132.1 um rectangle. The transistors fill the left 76 um and the MIM units and filter strings
+177.8 x 138.5 um rectangle. The transistors fill the left 76 um and the MIM units and filter strings
 the rest.
 
 ## Floorplan
@@ -19,6 +19,9 @@ the rest.
   ABBA order on a common source.
 - The booster is drawn left of the cascodes, and the bias branch, the start-up switches and the
   timer right of and above them. The bias and filter nets run on Metal3 tracks along the top edge.
+- The bias detector (MBD, MDS, MIPD, MIND, MPU, MOD) is a row of its own above the bias tracks,
+  nMOS on a substrate strip and pMOS in a well strip over them. DET runs on Metal3 over the row,
+  OUT comes up on Metal4 from the output stage, and TM and IBIAS drop to their tracks on Metal4.
 - CC (4 x 28.85 um) and CF (4 x 30 um) are two columns next to the transistors. CS, CT, CG and CB
   form a third column. The rhigh strings run under the CC and CF columns, so they see a
   distributed capacitance to the VSSA and VDDA bottom plates, which only adds to their filtering.
@@ -30,7 +33,7 @@ equals the schematic's, so no schematic change was needed.
 |---|---|
 | RF1..RF5 and RS1..RS5, 10 x 308.5 um | one string of 40 x 77.125 um, GT tapped after 20 |
 | RG1..RG3, 3 x 309 um | 12 x 77.25 um |
-| RK, 485 um | 8 x 60.625 um |
+| RK, 242.5 um | 4 x 60.625 um |
 | MN1, MN2, 35 fingers each | 5 rows x 14 fingers, shared |
 
 The estimated wire loads CW1..CW15 were removed from xschem/csa_ota.sch. No other device changed.
@@ -53,11 +56,11 @@ applicable: lef, rebuilt, goals, faults`:
 
 | Figure | Value |
 |---|---|
-| csa_ota.area_um2 | 23490 |
-| csa_ota.wiring_fF | 1958 |
-| pm_csa, typical | 73.3 deg |
-| pm_csa, slow | 77.9 deg |
-| pm_csa, fast | 68.9 deg |
+| csa_ota.area_um2 | 24628 |
+| csa_ota.wiring_fF | 1949 |
+| pm_csa, typical | 73.2 deg |
+| pm_csa, slow | 77.3 deg |
+| pm_csa, fast | 69.3 deg |
 
 DRC and LVS pass. The schematic gave 76.7 deg at typical (`signoff sim signoff/dunlin.toml stability
 --corner typical`). Mismatch was not simulated, and the antenna and density rules were not run.
@@ -69,7 +72,7 @@ build/signoff/csa_ota/netlists/csa_ota.spice:
 |---|---|---|
 | INN | 16.8 fF | 10.6 fF to TAIL, 4.3 fF to FO, 1.1 fF to VSSA |
 | INP | 59.4 fF | 41.6 fF to TAIL |
-| OUT | 61.6 fF | 31.9 fF to PO |
+| OUT | 64.8 fF | 31.9 fF to PO |
 | FX, FO | 202 fF, 196 fF | the Metal4 risers from the pair to the cascodes |
 
 ## Problems met
