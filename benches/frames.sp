@@ -23,9 +23,9 @@ crstin rst_in 0 1p
 * SEQUENCER
 * Both thresholds of the input bridge sit at half supply: with a gap it gives X on each edge,
 * which Verilog sees as two rising edges. Vector ports go bit by bit, MSB first.
-abridge_in [clk rst_n test_en rst_in] [clk_d rst_n_d test_en_d rst_in_d] bridge_in
+abridge_in [clk rst_n test_en rst_in pd] [clk_d rst_n_d test_en_d rst_in_d pd_d] bridge_in
 .model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
-aseq [clk_d rst_n_d test_en_d rst_in_d] [rst_d plate2_d plate1_d plate0_d sample_d busy_d] dunlin_seq
+aseq [clk_d rst_n_d test_en_d rst_in_d pd_d] [rst_d plate2_d plate1_d plate0_d sample_d busy_d] dunlin_seq
 .model dunlin_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dunlin_seq.vvp"] delay=200p
 abridge_out [rst_d plate2_d plate1_d plate0_d sample_d busy_d] [rst_a plate2_a plate1_a plate0_a sample_a busy_a] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n

@@ -64,6 +64,7 @@ def main():
         a1=parameters["a1"], fp1_khz=1e-3 * parameters["fp1"], hold_coupling=parameters["hold_coupling"],
         a2=parameters["a2"], fp2_khz=1e-3 * parameters["fp2"], cfb_ff=1e15 * parameters["cfb"],
         vz_high_mv=1e3 * parameters["vz_high"], out_low_mv=1e3 * parameters["out_low"], idle_current_pa=1e12 * parameters["idle_current"],
+        wake_tau_us=1e6 * parameters["wake_tau"], out_pd_mv=1e3 * parameters["out_pd"],
     )
 
 

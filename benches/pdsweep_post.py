@@ -1,4 +1,4 @@
-"""Step of the first full frame after the reset hold that follows power-down, against its ideal."""
+"""Steps of the first two full frames after the reset hold that follows power-down, against their ideals."""
 
 import os
 import sys
@@ -15,8 +15,8 @@ from frames_post import READ_DELAY  # noqa: E402
 PD_ON = 25e-6
 PD_OFF = 35e-6
 HOLD_END = PD_OFF + 20e-6
-# The baseline strobe comes 25 clock cycles into its frame
-BASELINE_DELAY = 2.5e-6
+# The sequencer opens a new sweep after the hold, so the frames after it carry codes 0 and 1
+CODES = (0, 1)
 
 
 def main(folder, vddd):
@@ -26,11 +26,16 @@ def main(folder, vddd):
     if not held.any() or reset[held].min() < vddd / 2:
         raise measure.MeasureError("RST was not held high from PD rising to the end of the hold")
     strobes = measure.strobe_times(time, sample, vddd / 2)
-    code = measure.first_full_frame(strobes, HOLD_END, BASELINE_DELAY)
-    step = measure.sampled_steps(time, out, strobes[2 * code:2 * code + 2], READ_DELAY)[0]
+    during = [moment for moment in strobes if PD_ON < moment < HOLD_END]
+    if during:
+        raise measure.MeasureError(f"SAMPLE strobed at {during[0]:g} s, inside the power-down hold")
+    after = [moment for moment in strobes if moment > HOLD_END]
+    if len(after) != 2 * len(CODES):
+        raise measure.MeasureError(f"{len(after)} strobes after the hold, expected {2 * len(CODES)}")
+    steps = measure.sampled_steps(time, out, after, READ_DELAY)
     first = measure.sampled_steps(time, out, strobes[:2], READ_DELAY)[0]
-    error = measure.worst_error_pct_fs([step], [ideal_test_step(code)], FULL_SCALE_V)
-    report(code=code, step_mv=1e3 * step, error_pct_fs=error,
+    error = measure.worst_error_pct_fs(steps, [ideal_test_step(code) for code in CODES], FULL_SCALE_V)
+    report(**{f"code{code}_step_mv": 1e3 * step for code, step in zip(CODES, steps)}, error_pct_fs=error,
            before_error_pct_fs=measure.worst_error_pct_fs([first], [ideal_test_step(0)], FULL_SCALE_V))
 
 

@@ -223,13 +223,3 @@ def mean_over(time, values, start, stop, least=10):
         raise MeasureError(f"{inside.sum()} points between {start:g} and {stop:g} s, fewer than {least}")
     window, level = time[inside], values[inside]
     return float(np.trapezoid(level, window) / (window[-1] - window[0]))
-
-
-def first_full_frame(sample_times, start, lead):
-    """Index of the first baseline and signal pair whose frame begins (lead before the baseline) at or after start."""
-    if len(sample_times) % 2:
-        raise MeasureError(f"{len(sample_times)} samples do not pair into baseline and signal")
-    for pair in range(len(sample_times) // 2):
-        if sample_times[2 * pair] - lead >= start:
-            return pair
-    raise MeasureError(f"no full frame begins after {start:g} s")

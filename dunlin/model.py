@@ -7,14 +7,15 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import channel
+from . import channel, measure
 
 ROOT = channel.ROOT
 SOURCES = [ROOT / "model" / "dunlin_model.sv"]
 NAMES = ["cf", "cfb", "cz", "c1", "cp", "cin", "cmid", "cvg"] + [f"rz{code}" for code in range(8)] + [
     "r1", "rp", "rs1", "rs2", "ctest0", "ctest1", "ctest2", "a1", "fp1", "hold_coupling", "a2", "fp2",
     "vz_low", "vz_high", "out_rest", "out_low", "out_high", "idle_current",
-    "noise_parallel", "noise_series", "noise_flicker", "noise_rz", "noise_deboost", "rz_rp_sigma"]
+    "noise_parallel", "noise_series", "noise_flicker", "noise_rz", "noise_deboost", "rz_rp_sigma",
+    "wake_tau", "out_pd"]
 
 # Rest levels of the zero-pole network's nodes for its own bench
 REST = {"in": 0.3, "mid": 0.3, "vz": 0.3, "vg": 0.4, "out": 0.64, "sh1": 0.4, "sh2": 0.4}
@@ -295,6 +296,24 @@ def swing_values(session, zp):
             "out_low": float(ends[0]), "out_high": float(ends[1])}
 
 
+# WAKE-UP AFTER POWER-DOWN
+# The core held in reset, as the sequencer holds it through power-down, with PD high from PD_ON to
+# PD_OFF. The bias's return is read from the supply current, as the power-down bench reads it.
+PD_ON, PD_OFF, WAKE_STOP = 2e-6, 12e-6, 40e-6
+
+
+def wake_values(session):
+    session.load(channel.deck("Dunlin wake-up for the model", ".param rst=1\n.option gminfactor=3", top="core"))
+    for command in (f"alterparam tpdon={PD_ON}", f"alterparam tpdoff={PD_OFF}", "reset", f"tran 10n {WAKE_STOP}"):
+        session.command(command)
+    time, supply, out = session.vector("time"), -session.vector("vdda#branch"), session.vector("out")
+    working = measure.at(time, supply, 0.9 * PD_ON)
+    after = time >= PD_OFF
+    settled = measure.last_entry(time[after], supply[after], working, 0.05)
+    # A first-order return enters the 5 % band after ln 20 time constants
+    return {"wake_tau": float((settled - PD_OFF) / np.log(20)), "out_pd": float(measure.at(time, out, PD_OFF))}
+
+
 # ALL PARAMETERS
 
 def measure_parameters(session, code):
@@ -308,6 +327,7 @@ def measure_parameters(session, code):
     parameters |= noise
     parameters |= swing_values(session, parameters)
     parameters |= stage_poles(parameters)
+    parameters |= wake_values(session)
     parameters["rz_rp_sigma"], _ = rz_rp_spread(session, code)
     spectrum = {"frequency": frequency, "inoise": inoise, "onoise": onoise, "fitted": fitted, "onoise_total": onoise_total}
     return parameters, spectrum
@@ -333,7 +353,7 @@ def compile_model(bench, folder, sources=SOURCES):
     return binary
 
 
-def run_frames(binary, parameters_path, frames, trim, seed=1, quiet=False, charge_fc=None, sweep=None, die=None):
+def run_frames(binary, parameters_path, frames, trim, seed=1, quiet=False, charge_fc=None, sweep=None, die=None, pd_frame=None):
     """Sampled frames of model_tb: charge in fC, baseline, signal (2 us after the hit) and settled (6 us)."""
     arguments = ["vvp", "-n", str(binary), f"+params={parameters_path}", f"+seed={seed}", f"+frames={frames}", f"+trim={trim}"]
     if quiet:
@@ -344,6 +364,8 @@ def run_frames(binary, parameters_path, frames, trim, seed=1, quiet=False, charg
         arguments.append(f"+sweep={sweep}")
     if die is not None:
         arguments.append(f"+die={die}")
+    if pd_frame is not None:
+        arguments.append(f"+pd_frame={pd_frame}")
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
         raise ModelError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")

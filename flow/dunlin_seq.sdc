@@ -20,3 +20,9 @@ set_false_path -hold -from [get_ports RST_N]
 # and no hold check.
 set_max_delay $period -ignore_clock_latency -from [get_ports TEST_EN]
 set_false_path -hold -from [get_ports TEST_EN]
+
+# PD is asynchronous. It enters a two-flop synchroniser and also reaches RST, PLATE, SAMPLE and
+# BUSY through gates, so that the channel is held at once, so both paths keep a one-period bound
+# and no hold check.
+set_max_delay $period -ignore_clock_latency -from [get_ports PD]
+set_false_path -hold -from [get_ports PD]

@@ -3,6 +3,7 @@
 
 module dunlin_model (
     input  logic       RST,
+    input  logic       PD,
     input  logic [2:0] PLATE,
     input  logic [2:0] TRIM,
     input  real        TESTH,
@@ -39,6 +40,8 @@ module dunlin_model (
     real noise_rz, noise_deboost;                // across Rz, A2/Hz, and at the de-boost input, V2/Hz
     real rz_rp_sigma;                            // relative spread of Rz/Rp between dies
     real rz_scale;                               // this die's draw of Rz/Rp
+    real wake_tau;                               // time constant of the bias's return after PD falls, s
+    real out_pd;                                 // OUT in power-down, V
 
     // STATE
     real v_in, v_mid, v_z, v_g, v_out;           // about the rest levels, V
@@ -47,11 +50,12 @@ module dunlin_model (
     real flicker_decay [FLICKER_POLES], flicker_drive [FLICKER_POLES];
     real series_drive, parallel_drive, rz_drive, deboost_drive;
     real e_series, i_parallel, i_rz, e_deboost;
+    real bias;                                   // share of the working bias current
     logic noise_on;
 
     // PARAMETER FILE
     // One "name value" line for each parameter. An unknown, repeated or missing name stops the run.
-    localparam int PARAMETERS = 40;
+    localparam int PARAMETERS = 42;
     real given [PARAMETERS];
     bit  seen [PARAMETERS];
 
@@ -97,6 +101,8 @@ module dunlin_model (
             37: return "noise_rz";
             38: return "noise_deboost";
             39: return "rz_rp_sigma";
+            40: return "wake_tau";
+            41: return "out_pd";
             default: return "";
         endcase
     endfunction
@@ -163,8 +169,10 @@ module dunlin_model (
         noise_rz = value_of("noise_rz");
         noise_deboost = value_of("noise_deboost");
         rz_rp_sigma = value_of("rz_rp_sigma");
+        wake_tau = value_of("wake_tau");
+        out_pd = value_of("out_pd");
         if (cf <= 0 || cfb < 0 || hold_coupling < 0 || hold_coupling >= 1 || cz <= 0 || c1 <= 0 || cp <= 0 || cin <= 0 || r1 <= 0 || rp <= 0 || rs1 <= 0 || rs2 <= 0 ||
-            a1 <= 0 || a2 <= 0 || fp1 <= 0 || fp2 <= 0 || cmid < 0 || cvg < 0 ||
+            a1 <= 0 || a2 <= 0 || fp1 <= 0 || fp2 <= 0 || cmid < 0 || cvg < 0 || wake_tau <= 0 ||
             noise_parallel < 0 || noise_series < 0 || noise_flicker < 0 || noise_rz < 0 || noise_deboost < 0)
             $fatal(1, "dunlin_model: a value in '%s' is out of its range", path);
     endtask
@@ -200,6 +208,7 @@ module dunlin_model (
         v_z = 0;
         v_g = 0;
         v_out = 0;
+        bias = 1.0;
         foreach (v_plate[index]) v_plate[index] = TESTH;
 
         // A discrete white sequence of variance S / (2 STEP) has the one-sided density S
@@ -233,8 +242,16 @@ module dunlin_model (
     endtask
 
     // ONE STEP
+    // Both amplifiers' gain-bandwidth follows the bias current, which PD stops. After PD falls the
+    // bias returns with wake_tau, and OUT climbs back from its power-down level.
     always #1 begin
         real target, v_next, i_in, v_z_next, v_out_next, d_in, d_mid, d_z, d_out, det, r_z, r1_now, rp_now, gap_mid, gap_in;
+        real f1, f2;
+
+        if (PD) bias = 0.0;
+        else bias = 1.0 - (1.0 - bias) * $exp(-STEP / wake_tau);
+        f1 = fp1 * bias;
+        f2 = fp2 * bias;
 
         if (noise_on) draw_noise();
         else begin
@@ -256,7 +273,7 @@ module dunlin_model (
         // First stage: single-pole OTA driving VZ from IN less the hold's share of it, Cf from IN
         // to MID, Rz with Cz from MID to VZ, and the stray cfb from IN to VZ
         r_z = rz[TRIM] * rz_scale;
-        v_z_next = v_z + STEP * 2.0 * PI * fp1 * (-a1 * ((1.0 - hold_coupling) * v_in + e_series) - v_z);
+        v_z_next = v_z + STEP * 2.0 * PI * f1 * (-a1 * ((1.0 - hold_coupling) * v_in + e_series) - v_z);
         if (v_z_next > vz_high) v_z_next = vz_high;
         if (v_z_next < vz_low) v_z_next = vz_low;
         d_z = v_z_next - v_z;
@@ -286,12 +303,21 @@ module dunlin_model (
         end
 
         // De-boost stage: R1 with C1 from VZ to VG, Rp with Cp from VG to OUT
-        v_out_next = v_out + STEP * 2.0 * PI * fp2 * (-a2 * (v_g + e_deboost) - v_out);
+        v_out_next = v_out + STEP * 2.0 * PI * f2 * (-a2 * (v_g + e_deboost) - v_out);
         if (out_rest + v_out_next > out_high) v_out_next = out_high - out_rest;
         if (out_rest + v_out_next < out_low) v_out_next = out_low - out_rest;
         d_out = v_out_next - v_out;
         v_g += (c1 * (RST ? 0.0 : d_z) + cp * d_out - STEP * ((v_g - v_z) / r1_now + (v_g - v_out) / rp_now)) / (c1 + cp + cvg);
         v_out = v_out_next;
+
+        // In power-down the holds keep their levels and OUT sits at its own
+        if (PD) begin
+            v_in = 0;
+            v_mid = 0;
+            v_z = 0;
+            v_g = 0;
+            v_out = out_pd - out_rest;
+        end
 
         OUT = out_rest + v_out;
     end

@@ -12,11 +12,12 @@ module dunlin_seq_reset_tb;
     logic       RST_N = 1'b1;
     logic       TEST_EN = 1'b0;
     logic       RST_IN = 1'b0;
+    logic       PD = 1'b0;
     logic       RST, SAMPLE, BUSY;
     logic [2:0] PLATE;
 
     dunlin_seq sequencer (
-        .CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .RST_IN(RST_IN),
+        .CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .RST_IN(RST_IN), .PD(PD),
         .RST(RST), .PLATE(PLATE), .SAMPLE(SAMPLE), .BUSY(BUSY)
     );
 

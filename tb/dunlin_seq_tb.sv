@@ -15,7 +15,8 @@ module dunlin_seq_tb;
     localparam real TOLERANCE = 0.02;          // of full scale
     localparam int  IDLE = -1;
     localparam int  FRAMES = 32;               // planned frames from the first sweep on
-    localparam int  STEPS = 20;                // code frames in the plan
+    localparam int  STEPS = 31;                // code frames in the plan
+    localparam int  WAKE_CYCLES = 200;         // power-down hold after PD falls
     localparam real WATCHDOG = 1.0e6;          // ns
 
     // CLOCK
@@ -26,17 +27,18 @@ module dunlin_seq_tb;
     logic       RST_N = 1'b1;
     logic       TEST_EN = 1'b0;
     logic       RST_IN = 1'b1;
+    logic       PD = 1'b0;
     logic       RST, SAMPLE, BUSY;
     logic [2:0] PLATE;
     real        OUT;
 
     dunlin_seq sequencer (
-        .CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .RST_IN(RST_IN),
+        .CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .RST_IN(RST_IN), .PD(PD),
         .RST(RST), .PLATE(PLATE), .SAMPLE(SAMPLE), .BUSY(BUSY)
     );
 
     dunlin_model channel (
-        .RST(RST), .PLATE(PLATE), .TRIM(3'd4), .TESTH(TESTH), .TESTL(TESTL), .IDET(0.0), .OUT(OUT)
+        .RST(RST), .PD(PD), .PLATE(PLATE), .TRIM(3'd4), .TESTH(TESTH), .TESTL(TESTL), .IDET(0.0), .OUT(OUT)
     );
 
     // BOOKKEEPING
@@ -53,6 +55,9 @@ module dunlin_seq_tb;
     bit  have_baseline = 0;
     int  baseline_frame;
     real baseline_out;
+    bit  holding = 0;                          // PD high, or its hold after PD fell
+    int  fall_edge;
+    int  hold_checks = 0;
 
     task automatic fail(string reason);
         failures++;
@@ -132,6 +137,21 @@ module dunlin_seq_tb;
         end
     end
 
+    // POWER-DOWN CHECK
+    // While PD is high and for WAKE_CYCLES after it falls the channel is held in reset and the
+    // sequencer is idle
+    always @(negedge CLK) begin
+        #0.5;
+        if (holding) begin
+            string when;
+            hold_checks++;
+            if (PD) when = "PD high";
+            else when = $sformatf("%0d cycles after PD fell", edges - fall_edge);
+            if (RST !== 1'b1 || BUSY !== 1'b0 || PLATE !== 3'd0 || SAMPLE !== 1'b0)
+                fail($sformatf("RST %b, BUSY %b, PLATE %b, SAMPLE %b in the power-down hold (%s)", RST, BUSY, PLATE, SAMPLE, when));
+        end
+    end
+
     // STIMULUS HELPERS
     task automatic cycles(int count);
         repeat (count) @(negedge CLK);
@@ -156,6 +176,27 @@ module dunlin_seq_tb;
 
     task automatic sweep(int first_frame, int last_code);
         for (int code = 0; code <= last_code; code++) plan[first_frame + code] = code;
+    endtask
+
+    // PD high for some cycles, then the hold. The frame checker stands aside from PD's rise until
+    // the hold has surely ended, 203 cycles after the fall, and then waits for a new sweep, which
+    // follows the given plan.
+    task automatic power_down(int high_cycles, int last_code);
+        checking = 0;
+        have_baseline = 0;
+        PD = 1'b1;
+        holding = 1;
+        cycles(high_cycles);
+        PD = 1'b0;
+        fall_edge = edges;
+        cycles(WAKE_CYCLES);
+        #1 holding = 0;
+        cycles(3);
+        foreach (plan[index]) plan[index] = IDLE;
+        if (last_code >= 0) sweep(0, last_code);
+        lock_edge = -1;
+        raise_edge = edges;
+        checking = 1;
     endtask
 
     // WATCHDOG
@@ -225,6 +266,33 @@ module dunlin_seq_tb;
         reach(26, 0);
         wiggle_rst_in(2 * FRAME);
 
+        // PD in normal mode, in the middle of a frame, with RST_IN low
+        RST_IN = 1'b0;
+        cycles(37);
+        power_down(30, -1);
+        wiggle_rst_in(150);
+
+        // PD during code 3 of a sweep, after its baseline strobe and with its plates down. TEST_EN
+        // stays high, so a whole new sweep opens once the hold ends.
+        foreach (plan[index]) plan[index] = IDLE;
+        sweep(0, 7);
+        lock_edge = -1;
+        RST_IN = 1'b0;
+        raise_edge = edges;
+        TEST_EN = 1'b1;
+        reach(3, 40);
+        power_down(50, 7);
+        cycles(FRAME + 5);
+        if (lock_edge < 0) begin
+            fail("no sweep opened after the power-down hold");
+            finish_run();
+        end
+        reach(8, 0);
+        TEST_EN = 1'b0;
+        wiggle_rst_in(2 * FRAME);
+
+        if (hold_checks != 82 + 2 * WAKE_CYCLES)
+            fail($sformatf("the power-down hold was checked at %0d edges, expected %0d", hold_checks, 82 + 2 * WAKE_CYCLES));
         if (steps_checked != STEPS)
             fail($sformatf("%0d of %0d test steps were checked", steps_checked, STEPS));
         finish_run();

@@ -264,17 +264,3 @@ def test_mean_over_refuses_empty_and_sparse_windows():
         measure.mean_over(time, current, 2e-6, 4e-6)
     with pytest.raises(MeasureError):
         measure.mean_over(time, current[:-1], 0, 20e-6)
-
-
-def test_first_full_frame_after_a_hold():
-    # baseline 2.5 us into each 10 us frame, frames from 10.7 us
-    samples = []
-    for frame in range(6):
-        samples += [10.7e-6 + 10e-6 * frame + 2.5e-6, 10.7e-6 + 10e-6 * frame + 5e-6]
-    assert measure.first_full_frame(samples, 55e-6, 2.5e-6) == 5
-    assert measure.first_full_frame(samples, 50.7e-6, 2.5e-6) == 4
-    assert measure.first_full_frame(samples, 0, 2.5e-6) == 0
-    with pytest.raises(MeasureError):
-        measure.first_full_frame(samples, 61e-6, 2.5e-6)
-    with pytest.raises(MeasureError):
-        measure.first_full_frame(samples[:-1], 0, 2.5e-6)

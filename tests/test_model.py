@@ -10,6 +10,7 @@ PARAMETERS = {
     "a1": 489, "fp1": 100e3, "hold_coupling": 0.13, "a2": 2160, "fp2": 2.1e3, "vz_low": -0.1, "vz_high": 0.7,
     "out_rest": 0.665, "out_low": 0.02, "out_high": 0.89, "idle_current": 28e-12,
     "noise_parallel": 0.0, "noise_series": 0.0, "noise_flicker": 0.0, "noise_rz": 0.0, "noise_deboost": 0.0, "rz_rp_sigma": 0.008,
+    "wake_tau": 4e-6, "out_pd": 0.01,
 }
 
 
@@ -56,3 +57,14 @@ def test_unmeasured_parameter_is_not_written(tmp_path):
     del partial["a2"]
     with pytest.raises(model.ModelError, match="a2"):
         model.write_parameters(tmp_path / "parameters.txt", partial)
+
+
+def test_power_down_holds_out_and_the_channel_wakes(binary, tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, PARAMETERS)
+    frames = model.run_frames(binary, path, 5, 4, quiet=True, charge_fc=40, pd_frame=1)
+    steps = frames[:, 1] - frames[:, 3]
+    assert frames[1, 1:] == pytest.approx(PARAMETERS["out_pd"], abs=1e-9)
+    # Two frames later the bias has returned to within e^-5 and the frame is whole again
+    assert steps[4] == pytest.approx(steps[0], rel=1e-3)
+    assert frames[4, 1] == pytest.approx(frames[0, 1], abs=1e-4)

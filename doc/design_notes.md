@@ -95,6 +95,14 @@ schematic runs named with them.
   read never races the model's 1 ns step. OUT is read half a clock after each SAMPLE rise, as the
   frames bench does. RST_N is driven high at time zero and falls at 20 ns in both benches, because
   a 0 at time zero need not trigger the asynchronous reset.
+- PD reaches RST, PLATE, SAMPLE and BUSY through gates, so the channel is held in reset the moment
+  PD rises, with no clock. Its fall goes through a two-flop synchroniser and then a 200-cycle count,
+  so the hold ends 201 to 202 cycles (20 us) after PD falls, which covers the bias's wake-up. The
+  hold abandons a sweep and restarts the frame counter as the logic reset does, so a TEST_EN still
+  high opens a whole new sweep at code 0 once the hold ends. A PD pulse shorter than two clock
+  cycles holds RST only while it lasts; PD is a static mode control. The logic bench raises PD once
+  in normal mode and once in the middle of code 3 of a sweep, checks every output at each of the
+  482 falling edges of the two holds, and then checks the new sweep's eight steps through the model.
 - The flow (flow/flow.py) counts route violations from the router's metrics, because the detailed
   router and make exit 0 with violations left. The platform reads ABC's clock period from the SDC
   with sed and reads 0 where the period is a Tcl variable, so the configuration sets it.
@@ -270,6 +278,11 @@ bench at the run's corner (benches/model.py, dunlin/model.py):
 | DC gain of each stage, VZ and OUT span | the core with IN driven from the VREF1 tap, as the headroom bench |
 | noise densities | a fit to the input-referred .noise spectrum of the core |
 | Rz/Rp spread | zp_network alone, ten fixed-seed mismatch draws |
+| wake-up time constant, OUT in power-down | the core held in reset with PD high from 2 to 12 us, the supply current's return to within 5 % taken as ln 20 time constants |
+
+PD stops the model's bias: both stages' gain-bandwidth products scale with it, the nodes return to
+their rest levels and OUT sits at its power-down level. After PD falls the bias returns with the
+wake-up time constant.
 
 Failures met on the way, from the model bench at typical on the drawn core:
 
@@ -415,9 +428,16 @@ either handled as said or still open.
   run, which is subtracted, starts from the same point. Gmin stepping by factors of 3 in the
   charge decks left sample 5 as it was and put fallback notes into the trim and test benches at
   typical and fast, so it was not kept. Open.
-- The noise bench's operating point at typical diverged with the default gmin stepping; its deck
-  steps by factors of 3, and then converges at typical and at slow, 85 C (`signoff sim` of the
-  noise bench, extracted core, and the CI run of commit 7e8d0a1).
+- The noise bench's operating point at typical diverged with the default gmin stepping, and
+  stepping by factors of 3 mended it only by chance. The noise and stability benches now seed the
+  operating point with every node of the core's own power-up in reset. Seeded at their reset
+  levels, the shunt strings of R1 and Rp, which float once reset ends (sh2 moves 0.24 V), stopped
+  the integrating state's operating point at typical with trim codes 1 and 7 (trim code 1 is the
+  one the search picks there). Fix: for the integrating state the power-up releases reset and runs
+  5 us on before the seeds are taken, and the stability bench seeds each state by its own run.
+  With that, codes 1 and 7 converge at typical and the noise bench gives 259.6 e- at typical as
+  before (`signoff sim` of the noise bench, extracted core, commit 4c173d1 before the second cut of
+  the signal path).
 - The ENC row's bench run at the fast corner at 85 C, which no row asks for, reads 429 e-, with
   135 e- from reset_switch, whose largest device share at typical and 85 C is the IN half of S1.
   This was not analysed further.
