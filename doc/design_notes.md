@@ -324,7 +324,6 @@ reset_switch extracted and the other blocks schematic:
 | IN with PD high, mV | 16.2 | 10.6 | 50.5 | powerdown |
 | wake-up after PD falls, us | 3.90 | 6.70 | 1.95 | powerdown |
 | start-up on a 100 us VDDA ramp, after the ramp, us | 0.45 | 0 | 7.63 | ramp |
-| first full frame after PD in the sweep, % FS | 0.14 | 0.61 | 0.51 | pdsweep |
 
 The current at fast is leakage of the wide devices at 85 C. The row holds at typical only and the
 stretch row prints it at the other corners.
@@ -372,9 +371,12 @@ some cost in ENC and area. Neither was tried.
 - **The power-down current rang from point to point.** With trapezoidal integration the nearly idle
   channel swung the supply by 3.6 uA between time points at fast, around the right mean. The
   power-down bench uses Gear integration.
-- dunlin_seq does not take PD yet. Until it does, the sweep deck holds RST high from PD rising to
-  20 us after it falls through a kit OR gate on the sequencer's RST, and the sweep runs on, so the
-  frames of codes 1 to 4 are lost and code 5 is the one judged.
+- The sweep deck first held RST through a kit OR gate on the sequencer's RST, because dunlin_seq
+  did not take PD yet, and judged code 5 of a sweep that ran on (0.14, 0.61 and 0.51 % FS at
+  typical, slow and fast). It now drives the sequencer's own PD from the same control as the
+  channel's. The sequencer abandons the sweep and opens a new one after its hold, so the first two
+  frames of the new sweep (codes 0 and 1) are judged, and the post fails if SAMPLE strobes inside
+  the hold.
 
 ## Tools
 
