@@ -128,6 +128,74 @@ def residue_pct(time, out, baseline_time, check_time, final_time):
     return 100.0 * (final - at(time, out, check_time)) / step
 
 
+def overshoot_pct(time, out, baseline_time, start_time, final_time):
+    """Largest excursion beyond the final value between start_time and final_time, in percent of the step.
+
+    The step runs from the value at baseline_time to the value at final_time, in either direction.
+    An output that never passes its final value gives 0.
+    """
+    time, out = _vectors(time, out)
+    if not baseline_time <= start_time < final_time:
+        raise MeasureError("the times must run baseline, start, final")
+    base = at(time, out, baseline_time)
+    final = at(time, out, final_time)
+    step = final - base
+    if step == 0:
+        raise MeasureError("the output did not move")
+    window = (time >= start_time) & (time <= final_time)
+    if window.sum() < 2:
+        raise MeasureError("the record holds no points between start and final")
+    return float(100.0 * max(0.0, np.max((out[window] - final) / step)))
+
+
+def largest_slope(time, values, start_time, stop_time, spacing=10e-9):
+    """Largest magnitude of the slope between start_time and stop_time, in units per second.
+
+    The record is resampled every spacing and differenced over that distance, so that a single
+    short time step of the simulator does not stand for the slope.
+    """
+    time, values = _vectors(time, values)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= start_time < stop_time <= time[-1]:
+        raise MeasureError(f"the window {start_time:g} to {stop_time:g} s lies outside the record")
+    grid = np.arange(start_time, stop_time + spacing / 2, spacing)
+    if len(grid) < 2:
+        raise MeasureError("the window is shorter than the spacing")
+    return float(np.max(np.abs(np.diff(np.interp(grid, time, values)))) / spacing)
+
+
+def slew_rate(time, values, start_time, low=0.1, high=0.4):
+    """Slope of a large step between the low and high fractions of its travel, in units per second.
+
+    The step runs from the value at start_time to the last value of the record. The early part of
+    the travel is taken, where an overdriven amplifier still slews, and the first tenth is left out
+    because the input edge couples straight through to the output there.
+    """
+    time, values = _vectors(time, values)
+    if not 0 <= low < high <= 1:
+        raise MeasureError("the fractions must satisfy 0 <= low < high <= 1")
+    begin = at(time, values, start_time)
+    travel = values[-1] - begin
+    if travel == 0:
+        raise MeasureError("the output did not move")
+    after = time >= start_time
+    progress = (values[after] - begin) / travel
+    moments = []
+    for fraction in (low, high):
+        reached = np.nonzero(progress >= fraction)[0]
+        if not len(reached):
+            raise MeasureError(f"the output never travels {fraction:.0%} of its step")
+        k = reached[0]
+        if k == 0:
+            moments.append(float(time[after][0]))
+            continue
+        moments.append(float(np.interp(fraction, progress[k - 1:k + 1], time[after][k - 1:k + 1])))
+    if moments[1] <= moments[0]:
+        raise MeasureError("the step jumps past both fractions at once")
+    return float(abs(travel) * (high - low) / (moments[1] - moments[0]))
+
+
 def inl_pct_fs(charges, steps, full_scale):
     """Largest distance of the steps from their least-squares line, in percent of full scale."""
     charges, steps = _vectors(charges, steps, least=3)

@@ -241,3 +241,107 @@ def test_settled_levels_refuses_short_or_empty_records():
         measure.settled_levels(np.linspace(0, 40e-6, 401), {}, 5e-6, 1e-4)
     with pytest.raises(measure.MeasureError):
         measure.settled_levels(np.linspace(0, 40e-6, 401), {"a": np.full(401, np.nan)}, 5e-6, 1e-4)
+
+
+# LARGE-SIGNAL STEP
+
+def damped_step(time, start=3e-6, step=-0.4, zeta=0.5, natural=2 * np.pi * 2e6):
+    """Second-order step response from 0.64 V, with its known overshoot."""
+    t = np.clip(time - start, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    phase = np.arccos(zeta)
+    shape = 1 - np.exp(-zeta * natural * t) * np.sin(damped * t + phase) / np.sqrt(1 - zeta ** 2)
+    return 0.64 + step * shape
+
+
+def test_overshoot_of_a_second_order_step():
+    time = np.linspace(0, 11e-6, 110001)
+    expected = 100 * np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.25))  # 16.3 %
+    out = damped_step(time)
+    assert measure.overshoot_pct(time, out, 2.9e-6, 3e-6, 10e-6) == pytest.approx(expected, rel=2e-3)
+    # The same shape rising gives the same figure
+    rising = damped_step(time, step=0.4)
+    assert measure.overshoot_pct(time, rising, 2.9e-6, 3e-6, 10e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_overshoot_of_a_slow_step_is_zero():
+    time = np.linspace(0, 11e-6, 11001)
+    out = 0.64 - 0.4 * np.where(time > 3e-6, 1 - np.exp(-(time - 3e-6) / 0.3e-6), 0.0)
+    assert measure.overshoot_pct(time, out, 2.9e-6, 3e-6, 10e-6) == 0.0
+
+
+def test_overshoot_refuses_garbage():
+    time = np.linspace(0, 11e-6, 1101)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, np.full_like(time, 0.64), 2.9e-6, 3e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, damped_step(time), 3e-6, 2.9e-6, 10e-6)
+    out = damped_step(time)
+    out[500] = np.nan
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, out, 2.9e-6, 3e-6, 10e-6)
+
+
+def ramps(time, first, second, split=2e-6):
+    """A falling ramp of first V/s up to split, then second V/s."""
+    return np.where(time < split, -first * time, -first * split - second * (time - split))
+
+
+def test_largest_slope_picks_the_steeper_part_in_either_order():
+    time = np.linspace(0, 4e-6, 4001)
+    assert measure.largest_slope(time, ramps(time, 0.5e6, 2e6), 0, 4e-6) == pytest.approx(2e6, rel=1e-6)
+    assert measure.largest_slope(time, ramps(time, 2e6, 0.5e6), 0, 4e-6) == pytest.approx(2e6, rel=1e-6)
+    # A window that leaves out the steep part
+    assert measure.largest_slope(time, ramps(time, 0.5e6, 2e6), 0, 1.9e-6) == pytest.approx(0.5e6, rel=1e-6)
+
+
+def test_largest_slope_ignores_one_short_step():
+    time = np.sort(np.concatenate([np.linspace(0, 4e-6, 401), [1.5e-6 + 1e-12]]))
+    values = -0.5e6 * time
+    values[np.searchsorted(time, 1.5e-6 + 1e-12)] -= 1e-4  # a 0.1 mV kink one picosecond long
+    assert measure.largest_slope(time, values, 0, 4e-6) < 0.5e6 + 2e4
+
+
+def test_largest_slope_refuses_garbage():
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(MeasureError):
+        measure.largest_slope(time, -time, 1e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.largest_slope(time[::-1], -time, 0, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.largest_slope(time, -time[:-1], 0, 4e-6)
+
+
+def clipped_ramp(time, rate, start=1e-6, high=0.62, low=0.27):
+    """A slewing step: a ramp at rate from high, held once it reaches low."""
+    level = high - rate * np.clip(time - start, 0, None)
+    return np.clip(level, min(high, low), max(high, low))
+
+
+def test_slew_rate_of_a_clipped_ramp_both_ways():
+    time = np.linspace(0, 2.5e-6, 5001)
+    assert measure.slew_rate(time, clipped_ramp(time, 6e6), 1e-6) == pytest.approx(6e6, rel=1e-3)
+    assert measure.slew_rate(time, clipped_ramp(time, 2e6), 1e-6) == pytest.approx(2e6, rel=1e-3)
+    rising = clipped_ramp(time, -3e6, high=0.27, low=0.62)
+    assert measure.slew_rate(time, rising, 1e-6) == pytest.approx(3e6, rel=1e-3)
+
+
+def test_slew_rate_reads_the_early_travel():
+    # A linear settling step slows down as it goes, so its early slope is the steepest
+    time = np.linspace(0, 3e-6, 30001)
+    tau = 0.1e-6
+    out = 0.62 - 0.35 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / tau), 0.0)
+    expected = 0.35 * 0.3 / (tau * np.log(0.9 / 0.6))
+    assert measure.slew_rate(time, out, 1e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_slew_rate_refuses_garbage():
+    time = np.linspace(0, 2.5e-6, 501)
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, np.full_like(time, 0.62), 1e-6)
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, clipped_ramp(time, 6e6), 1e-6, low=0.5, high=0.4)
+    out = clipped_ramp(time, 6e6)
+    out[-10] = np.inf
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, out, 1e-6)
