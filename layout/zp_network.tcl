@@ -317,23 +317,25 @@ rect m7 [expr {[cap_x 1] - 1.32}] [expr {[track_y top 9] - 1.1}] [expr {[cap_x 1
 
 # CAPACITOR ARRAY
 # 12 x 12 units in a ring of dummies. Each type is point-symmetric about the centre. Cf and Cz
-# (top plate MID) fill rows 5 and 6 and the ends of rows 4 and 7, C1 and Cp (top plate VG) form
-# a checkerboard round them. Rows are listed from the top (row 11) down.
+# (top plate MID) fill rows 5 and 6 and the ends of rows 4 and 7, C1 and Cp (top plate VG) lie
+# round them, and the middle of the three outer rows at each end holds dummies. Rows 3 and 8 are
+# whole, so that VG crosses from column 1 to column 10 there. Rows are listed from the top (row 11)
+# down.
 #   F Cf (MID over IN)   Z Cz (MID over VZ)   1 C1 (VG over VZ)   p Cp (VG over OUT)   D dummy
 
 set cap_map {
-    1p1p1p1p1p11
-    p1p1p1p1p1p1
-    1p1p1p1p1p1p
-    p1p1p1p1p1p1
-    1p1p1p1p1pZZ
+    1p1DDDDDDp1p
+    p1pDDDDDD1pp
+    p1ppDDDD1pp1
+    1pp1pp1pp1pp
+    pp1pppp1ppZZ
     FZFZFZFFZFZF
     FZFZFFZFZFZF
-    ZZp1p1p1p1p1
-    1p1p1p1p1p1p
-    p1p1p1p1p1p1
-    1p1p1p1p1p1p
-    11p1p1p1p1p1
+    ZZpp1pppp1pp
+    pp1pp1pp1pp1
+    1pp1DDDDpp1p
+    pp1DDDDDDp1p
+    p1pDDDDDD1p1
 }
 proc cap_type {line column} {
     global cap_map
@@ -474,6 +476,25 @@ foreach {column net} {0 MID 1 VG 10 VG 11 MID} {
     }
     rect m7 [expr {[cap_x $column] - 1.32}] [expr {[cap_y [lindex $lines 0]] - 1.32}] \
         [expr {[cap_x $column] + 1.32}] [expr {[cap_y [lindex $lines end]] + 1.32}]
+}
+
+# Inner dummy blocks on VSSA: bottom plates merged on Metal5 into the ring's band, top plates joined
+# on TopMetal1 and taken up columns 5 and 6 on TopMetal2 to the ring's top plates
+foreach {x1 x2 y1 y2} [list 3 8 [expr {[cap_y 10] - 2.12}] [cap_y 12] 4 7 [expr {[cap_y 9] - 2.12}] [cap_y 10] \
+        3 8 [cap_y -1] [expr {[cap_y 1] + 2.12}] 4 7 [cap_y 1] [expr {[cap_y 2] + 2.12}]] {
+    rect m5 [expr {[cap_x $x1] - 2.12}] $y1 [expr {[cap_x $x2] + 2.12}] $y2
+}
+foreach {line first last} {11 3 8 10 3 8 9 4 7 2 4 7 1 3 8 0 3 8} {
+    rect m6 [expr {[cap_x $first] - 1.32}] [expr {[cap_y $line] - 1.32}] [expr {[cap_x $last] + 1.32}] [expr {[cap_y $line] + 1.32}]
+}
+foreach column {5 6} {
+    foreach {first last} {-1 2 9 12} {
+        for {set line $first} {$line <= $last} {incr line} {
+            pad via6 [cap_x $column] [cap_y $line] 0.95
+        }
+        rect m7 [expr {[cap_x $column] - 1.32}] [expr {[cap_y $first] - 1.32}] \
+            [expr {[cap_x $column] + 1.32}] [expr {[cap_y $last] + 1.32}]
+    }
 }
 
 # MID leaves at the right through a stack down to its Metal3 riser
