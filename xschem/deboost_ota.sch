@@ -24,8 +24,8 @@ C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CF w=44.67u l=44.67u m=1 model=cap_cm
 T {3 pF, corner near 160 kHz} 640 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -30 0 1 {name=l7 lab=NB}
 C {lab_pin.sym} 680 30 0 1 {name=l8 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=28u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail 20 uA, 8 units} 980 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=112u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 80 uA, 32 units, for a slew rate near 6.5 V/us on CC} 980 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 1040 -30 0 1 {name=l11 lab=VDDA}
@@ -40,13 +40,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M1 w=120u l=0.5u ng=24 m=1 model
 T {60 um2 for 1/f, well on CS} 1660 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 30 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 1680 0 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 1720 -30 0 1 {name=l19 lab=CS}
+C {lab_pin.sym} 1720 -30 0 1 {name=l19 lab=S1}
 C {lab_pin.sym} 1720 0 0 1 {name=l20 lab=CS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M2 w=120u l=0.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {60 um2 for 1/f, well on CS} -40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 290 0 1 {name=l21 lab=X1}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=INP}
-C {lab_pin.sym} 20 230 0 1 {name=l23 lab=CS}
+C {lab_pin.sym} 20 230 0 1 {name=l23 lab=S2}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=CS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=M3 w=64u l=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror, Vgs near M6 Vgs} 300 330 0 0 0.2 0.2 {}
@@ -98,3 +98,16 @@ C {lab_pin.sym} 0 810 0 1 {name=l54 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 340 780 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l55 lab=NB}
 C {lab_pin.sym} 340 810 0 1 {name=l56 lab=VSSA}
+C {sg13g2_pr/rhigh.sym} 680 780 0 0 {name=RS1 w=1u l=1.8u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {2.8 kOhm degeneration: gm of the pair stays near its 20 uA value, so CC and the margins stay} 640 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 750 0 1 {name=l57 lab=S1}
+C {lab_pin.sym} 680 810 0 1 {name=l58 lab=CS}
+C {sg13g2_pr/rhigh.sym} 1020 780 0 0 {name=RS2 w=1u l=1.8u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+C {lab_pin.sym} 1020 750 0 1 {name=l59 lab=S2}
+C {lab_pin.sym} 1020 810 0 1 {name=l60 lab=CS}
+C {sg13g2_pr/cap_cpara.sym} 1360 780 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1360 750 0 1 {name=l61 lab=S1}
+C {lab_pin.sym} 1360 810 0 1 {name=l62 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1700 780 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 750 0 1 {name=l63 lab=S2}
+C {lab_pin.sym} 1700 810 0 1 {name=l64 lab=VSSA}
