@@ -10,9 +10,12 @@ from dunlin import channel, measure, trim  # noqa: E402
 
 def main(mode):
     session = channel.charge_session(mode)
-    code, residues = trim.search(lambda trial: channel.residue(session, trial))
-    figures = {"code": code, "settle_error_pct": abs(residues[code])}
-    figures |= {f"residue_code{trial}_pct": value for trial, value in sorted(residues.items())}
+    code, criteria = trim.search(lambda trial: channel.criterion(session, trial))
+    figures = {"code": code, "settle_error_pct": abs(channel.residue(session, code))}
+    figures |= {f"residue_code{trial}_pct": channel.residue(session, trial) for trial in sorted(criteria)}
+    figures |= {f"criterion_code{trial}_pct": value for trial, value in sorted(criteria.items())}
+    figures["residue_0p5us_pct"] = channel.residue(session, code, channel.EARLY)
+    figures["overshoot_pct"] = channel.overshoot(session, code)
     idle_time, idle_out = channel.quiet(session)
     figures["idle_drift_mv_per_us"] = 1e-3 * (idle_out[-1] - measure.at(idle_time, idle_out, channel.BASELINE)) / (idle_time[-1] - channel.BASELINE)
 
@@ -20,6 +23,12 @@ def main(mode):
         charges, steps = channel.train_steps(session, code)
         figures["inl_pct_fs"] = measure.inl_pct_fs(charges, steps, channel.FULL_SCALE_V)
         figures["full_scale_step_mv"] = 1e3 * steps[-1]
+        slope = channel.linear_slope(session, code)
+        figures["linear_slope_v_per_us"] = 1e-6 * slope
+        # The slew run loads its own circuit, so it comes last
+        slew = channel.slew(session)
+        figures["slew_v_per_us"] = 1e-6 * slew
+        figures["slew_margin"] = slew / slope
     if mode == "match":
         # Figures that only matching decides and no row samples: the Rz/Rp and Rp/R1 draw on the
         # settled gain, and the input pair's offset on the rest level of VZ, which the headroom needs

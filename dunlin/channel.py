@@ -18,6 +18,7 @@ TEST_STEP_V = TESTH - TESTL
 # FRAME TIMING OF THE CHARGE RUNS
 INJECT = 3e-6  # reset ends at 1 us, so the baseline has 2 us to settle
 BASELINE = INJECT - 0.1e-6
+EARLY = INJECT + 0.5e-6  # where the tail of the zero-pole mismatch still shows
 CHECK = INJECT + 2e-6  # the sequencer's signal sample
 FINAL = INJECT + 8e-6
 TRAIN_FRAME = 6e-6
@@ -105,10 +106,50 @@ def response(session, stop, **params):
     return time, out - np.interp(time, idle_time, idle_out)
 
 
-def residue(session, code):
-    """Signed settling residue of the 40 fC hit at CHECK, at one trim code."""
-    time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
-    return measure.residue_pct(time, out, BASELINE, CHECK, FINAL)
+def hit_response(session, code):
+    """OUT of the 40 fC hit less the idle OUT at one trim code, run once per code and session."""
+    if not hasattr(session, "hits"):
+        session.hits = {}
+    if code not in session.hits:
+        session.hits[code] = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    return session.hits[code]
+
+
+def residue(session, code, when=CHECK):
+    """Signed settling residue of the 40 fC hit at a time (CHECK by default), at one trim code."""
+    time, out = hit_response(session, code)
+    return measure.residue_pct(time, out, BASELINE, when, FINAL)
+
+
+# At the fast corner Rp Cp is short and the residue at CHECK hardly moves with the code, so the
+# early residue decides there. At the slow corner the early residue is mostly the first stage's own
+# slow rise, which no code removes, so its weight is kept small enough to move the choice by about
+# one code at most.
+EARLY_WEIGHT = 0.02
+
+
+def criterion(session, code):
+    """What the trim search nulls: the residue at CHECK plus EARLY_WEIGHT times the residue at EARLY.
+
+    Both fall as Rz grows, so the sum is monotone in the code, and both come from one run.
+    """
+    return residue(session, code) + EARLY_WEIGHT * residue(session, code, EARLY)
+
+
+def overshoot(session, code):
+    """Largest excursion of the 40 fC hit past its final value, in percent of the step."""
+    time, out = hit_response(session, code)
+    return measure.overshoot_pct(time, out, BASELINE, INJECT, FINAL)
+
+
+def linear_slope(session, code):
+    """Largest dOUT/dt of a 40 fC step taken as ten times a 4 fC step, in V/s.
+
+    A 4 fC hit keeps every stage far inside its linear range, so ten times its slope is the slope
+    that a linear chain would need at full scale.
+    """
+    time, out = response(session, CHECK, code=code, q="4f", train=0, plates=0, frame="100u")
+    return 10 * measure.largest_slope(time, out, INJECT, CHECK)
 
 
 def rest_offset(session):
@@ -120,7 +161,7 @@ def rest_offset(session):
 
 def hit(session, code):
     """Step of the 40 fC hit at CHECK and settled, in volts, at one trim code."""
-    time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+    time, out = hit_response(session, code)
     base = measure.at(time, out, BASELINE)
     return base - measure.at(time, out, CHECK), base - measure.at(time, out, FINAL)
 
@@ -158,6 +199,33 @@ def power_up_nodesets(session):
     # Every node seeds the solution, even those held only by capacitance that still drift
     names = [match[1] for line in session.command("display") if (match := re.match(r"^\s*([^\s#]+)\s*:\s*voltage", line))]
     return "\n".join(f".nodeset v({name})={session.vector(name)[-1]:.9g}" for name in names if name != "time")
+
+
+SLEW_START = 1e-6
+SLEW_HIGH, SLEW_LOW = 0.62, 0.27  # the span of OUT in the channel
+
+
+def slew(session):
+    """Falling slew rate of deboost_ota as a unity-gain follower, in V/s.
+
+    The input steps over OUT's span with 5 ns edges, which overdrives the pair by several times its
+    linear range, and IBIAS comes from the bias block at this corner. This loads a second circuit
+    into the session, so it must come after every run on the channel.
+    """
+    body = "\n".join([
+        "vdda vdda_src 0 {vdd}",
+        "rdda vdda_src vdda 0.5",
+        "xbias vdda 0 ibcsa ibdeb ibrst vref1t vref2t vl bias",
+        "xloadcsa ibcsa ibcsa vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
+        "xloadrst ibrst ibrst vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
+        f"vstep step_src 0 pwl(0 {SLEW_HIGH} {SLEW_START} {SLEW_HIGH} {SLEW_START + 5e-9:.9e} {SLEW_LOW})",
+        "rstep step_src inp 1k",
+        "xdut vdda 0 inp out out ibdeb deboost_ota",
+        "cload out 0 2p",
+    ])
+    session.load(deck("Dunlin de-boost slew run", body, top=None))
+    session.command(f"tran 0.5n {SLEW_START + 1.5e-6}")
+    return measure.slew_rate(session.vector("time"), session.vector("out"), SLEW_START)
 
 
 def check_operating_point(session):

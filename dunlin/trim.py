@@ -1,14 +1,14 @@
-"""Binary search of the static Rz trim code on the sign of the settling residue."""
+"""Binary search of the static Rz trim code on the sign of a settling criterion."""
 
 CODES = range(8)
 
 
 def search(residue_of):
-    """The code whose residue at the check time is nearest zero, and the residues run on the way.
+    """The code whose criterion is nearest zero, and the criteria run on the way.
 
-    residue_of(code) gives the signed residue in percent, positive while the output has not yet
-    reached its final value. More Rz makes the residue fall, so a positive residue asks for a
-    higher code. Three trials fix the bracket and the check takes the better of its two ends.
+    residue_of(code) gives a signed settling criterion in percent, positive while the output has
+    not yet reached its final value. More Rz makes it fall, so a positive value asks for a higher
+    code. Three trials fix the bracket and the check takes the better of its two ends.
     """
     residues = {}
     code = 0

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from dunlin import trim
@@ -33,3 +34,56 @@ def test_search_passes_errors_on():
 
     with pytest.raises(RuntimeError):
         trim.search(broken)
+
+
+# CRITERION OF THE CHANNEL'S SEARCH
+
+class CachedHits:
+    """Stands in for a session whose 40 fC runs are already cached, one per code."""
+
+    def __init__(self, responses):
+        self.hits = responses
+
+
+def hit_with_tail(tail, slow_rise=0.0):
+    """A falling 0.4 V step at INJECT with a 0.5 us tail of the given size, plus a slow first-stage rise."""
+    from dunlin import channel
+
+    time = np.linspace(0, channel.FINAL + 0.1e-6, 22201)
+    t = np.clip(time - channel.INJECT, 0, None)
+    shape = 1 + tail * np.exp(-t / 0.5e-6) - slow_rise * np.exp(-t / 0.25e-6)
+    return time, 0.64 - 0.4 * np.where(time > channel.INJECT, shape, 0.0)
+
+
+def test_criterion_adds_the_weighted_early_residue():
+    from dunlin import channel
+
+    session = CachedHits({3: hit_with_tail(-0.05)})
+    late = 100 * 0.05 * np.exp(-4)
+    early = 100 * 0.05 * np.exp(-1)
+    assert channel.residue(session, 3) == pytest.approx(late, rel=1e-3)
+    assert channel.residue(session, 3, channel.EARLY) == pytest.approx(early, rel=1e-3)
+    assert channel.criterion(session, 3) == pytest.approx(late + channel.EARLY_WEIGHT * early, rel=1e-3)
+
+
+def test_criterion_search_finds_the_matched_code():
+    from dunlin import channel
+
+    # Each code adds 3 % of boost, code 5 matches; a slow rise the code cannot remove stays in
+    session = CachedHits({code: hit_with_tail(0.03 * (code - 5), slow_rise=0.3) for code in range(8)})
+    best, criteria = trim.search(lambda code: channel.criterion(session, code))
+    assert best in (5, 6)
+    assert all(criteria[a] > criteria[b] for a, b in zip(sorted(criteria), sorted(criteria)[1:]))
+    # Without the slow rise the match itself is the zero
+    session = CachedHits({code: hit_with_tail(0.03 * (code - 5)) for code in range(8)})
+    assert trim.search(lambda code: channel.criterion(session, code))[0] == 5
+
+
+def test_criterion_refuses_a_dead_output():
+    from dunlin import channel
+    from dunlin.measure import MeasureError
+
+    time = np.linspace(0, channel.FINAL + 0.1e-6, 1001)
+    session = CachedHits({4: (time, np.full_like(time, 0.64))})
+    with pytest.raises(MeasureError):
+        channel.criterion(session, 4)
