@@ -23,7 +23,7 @@ def integrated_noise(session):
 
 def main():
     session = channel.charge_session("noise")
-    code, _ = trim.search(lambda trial: channel.residue(session, trial))
+    code, _ = trim.search(lambda trial: channel.criterion(session, trial))
     step, _ = channel.hit(session, code)
     gain = step / channel.FULL_SCALE_C
 
