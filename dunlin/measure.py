@@ -148,6 +148,32 @@ def overshoot_pct(time, out, baseline_time, start_time, final_time):
     return float(100.0 * max(0.0, np.max((out[window] - final) / step)))
 
 
+def rise_time(time, out, baseline_time, start_time, final_time, low=0.1, high=0.9):
+    """Time from the low to the high fraction of a step, first crossings after start_time, in seconds.
+
+    The step runs from the value at baseline_time to the value at final_time, in either direction.
+    """
+    time, out = _vectors(time, out)
+    if not baseline_time <= start_time < final_time:
+        raise MeasureError("the times must run baseline, start, final")
+    if not 0 < low < high < 1:
+        raise MeasureError("the fractions must satisfy 0 < low < high < 1")
+    base = at(time, out, baseline_time)
+    step = at(time, out, final_time) - base
+    if step == 0:
+        raise MeasureError("the output did not move")
+    window = (time >= start_time) & (time <= final_time)
+    progress = (out[window] - base) / step
+    moments = []
+    for fraction in (low, high):
+        reached = np.nonzero(progress >= fraction)[0]
+        if not len(reached) or reached[0] == 0:
+            raise MeasureError(f"the step does not rise through {fraction:.0%} inside the window")
+        k = reached[0]
+        moments.append(float(np.interp(fraction, progress[k - 1:k + 1], time[window][k - 1:k + 1])))
+    return moments[1] - moments[0]
+
+
 def largest_slope(time, values, start_time, stop_time, spacing=10e-9):
     """Largest magnitude of the slope between start_time and stop_time, in units per second.
 

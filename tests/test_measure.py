@@ -282,6 +282,28 @@ def test_overshoot_refuses_garbage():
         measure.overshoot_pct(time, out, 2.9e-6, 3e-6, 10e-6)
 
 
+def test_rise_time_of_a_first_order_step_both_ways():
+    time = np.linspace(0, 11e-6, 110001)
+    shape = np.where(time > 3e-6, 1 - np.exp(-(time - 3e-6) / 0.3e-6), 0.0)
+    expected = 0.3e-6 * np.log(9)
+    assert measure.rise_time(time, 0.64 - 0.4 * shape, 2.9e-6, 3e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.rise_time(time, 0.2 + 0.4 * shape, 2.9e-6, 3e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_rise_time_refuses_garbage():
+    time = np.linspace(0, 11e-6, 1101)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.full_like(time, 0.64), 2.9e-6, 3e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, damped_step(time), 3e-6, 2.9e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, damped_step(time), 2.9e-6, 3e-6, 10e-6, low=0.9, high=0.1)
+    # Already past 10 % where the window opens, so the rise is not in the record
+    early = 0.64 - 0.4 * np.where(time > 1e-6, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, early, 0.5e-6, 3e-6, 10e-6)
+
+
 def ramps(time, first, second, split=2e-6):
     """A falling ramp of first V/s up to split, then second V/s."""
     return np.where(time < split, -first * time, -first * split - second * (time - split))
