@@ -14,12 +14,14 @@ def main(mode):
     figures = {"code": code, "settle_error_pct": abs(channel.residue(session, code))}
     figures |= {f"residue_code{trial}_pct": channel.residue(session, trial) for trial in sorted(criteria)}
     figures |= {f"criterion_code{trial}_pct": value for trial, value in sorted(criteria.items())}
+    figures["tail_read_us"] = 1e6 * (channel.tail_time(session) - channel.INJECT)
     figures["residue_0p5us_pct"] = channel.residue(session, code, channel.EARLY)
     figures["overshoot_pct"] = channel.overshoot(session, code)
     idle_time, idle_out = channel.quiet(session)
     figures["idle_drift_mv_per_us"] = 1e-3 * (idle_out[-1] - measure.at(idle_time, idle_out, channel.BASELINE)) / (idle_time[-1] - channel.BASELINE)
 
     if mode == "trim":
+        channel.write_step(session, code, channel.folder() / "step.txt")
         charges, steps = channel.train_steps(session, code)
         figures["inl_pct_fs"] = measure.inl_pct_fs(charges, steps, channel.FULL_SCALE_V)
         figures["full_scale_step_mv"] = 1e3 * steps[-1]

@@ -18,7 +18,7 @@ TEST_STEP_V = TESTH - TESTL
 # FRAME TIMING OF THE CHARGE RUNS
 INJECT = 3e-6  # reset ends at 1 us, so the baseline has 2 us to settle
 BASELINE = INJECT - 0.1e-6
-EARLY = INJECT + 0.5e-6  # where the tail of the zero-pole mismatch still shows
+EARLY = INJECT + 0.5e-6  # printed beside the overshoot, for the chain's own rise
 CHECK = INJECT + 2e-6  # the sequencer's signal sample
 FINAL = INJECT + 8e-6
 TRAIN_FRAME = 6e-6
@@ -112,7 +112,22 @@ def hit_response(session, code):
         session.hits = {}
     if code not in session.hits:
         session.hits[code] = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+        session.hit_nodes = {"code": code, "vz": session.vector("xdut.vz"), "vg": session.vector("xdut.xcore.vg")}
     return session.hits[code]
+
+
+STEP_SPACING = 10e-9
+STEP_SPAN = (BASELINE - 0.1e-6, INJECT + 3e-6)
+
+
+def write_step(session, code, path):
+    """The 40 fC hit at one code as text: time, OUT less the idle run, and VZ and VG as simulated."""
+    if getattr(session, "hit_nodes", {}).get("code") != code:
+        session.hits.pop(code, None)
+    time, out = hit_response(session, code)
+    grid = np.arange(STEP_SPAN[0], STEP_SPAN[1] + STEP_SPACING / 2, STEP_SPACING)
+    columns = [grid, np.interp(grid, time, out)] + [np.interp(grid, time, session.hit_nodes[node]) for node in ("vz", "vg")]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header="time_s out_v vz_v vg_v", comments="")
 
 
 def residue(session, code, when=CHECK):
@@ -121,19 +136,33 @@ def residue(session, code, when=CHECK):
     return measure.residue_pct(time, out, BASELINE, when, FINAL)
 
 
-# At the fast corner Rp Cp is short and the residue at CHECK hardly moves with the code, so the
-# early residue decides there. At the slow corner the early residue is mostly the first stage's own
-# slow rise, which no code removes, so its weight is kept small enough to move the choice by about
-# one code at most.
-EARLY_WEIGHT = 0.02
+# A pole-zero mismatch leaves a tail with the time constant Rp Cp, about 0.36 us at the fast corner
+# and 0.73 us at the slow one. The chain's own rise decays about as slowly at the slow corner, so no
+# fixed reading time serves: at 2 us the residue moved by under 0.05 % per code at fast, and at 1 us
+# the slow corner still showed 4 % of rise that no code removes. Read at four rise times (1.4 us at
+# typical, 2.3 us at slow, 0.8 us at fast), one code moved the residue by 0.4 to 0.6 %.
+TAIL_RISES = 4
+
+
+def tail_time(session):
+    """When the search reads the tail: TAIL_RISES rise times (10 to 90 %) of the code-4 hit after INJECT.
+
+    One time for every code, so that the criterion stays monotone in the code.
+    """
+    if not hasattr(session, "tail_time"):
+        time, out = hit_response(session, 4)
+        session.tail_time = INJECT + TAIL_RISES * measure.rise_time(time, out, BASELINE, INJECT, FINAL)
+        if session.tail_time >= FINAL:
+            raise measure.MeasureError(f"the rise is too slow to read a tail before {FINAL:g} s")
+    return session.tail_time
 
 
 def criterion(session, code):
-    """What the trim search nulls: the residue at CHECK plus EARLY_WEIGHT times the residue at EARLY.
+    """What the trim search nulls: the residue of the 40 fC hit at tail_time, where it is the tail alone.
 
-    Both fall as Rz grows, so the sum is monotone in the code, and both come from one run.
+    It falls as Rz grows, and its zero is the code whose Rz Cz matches Rp Cp.
     """
-    return residue(session, code) + EARLY_WEIGHT * residue(session, code, EARLY)
+    return residue(session, code, tail_time(session))
 
 
 def overshoot(session, code):
@@ -202,15 +231,19 @@ def power_up_nodesets(session):
 
 
 SLEW_START = 1e-6
-SLEW_HIGH, SLEW_LOW = 0.62, 0.27  # the span of OUT in the channel
+SLEW_HIGH = 0.62  # OUT at rest in the channel
+SLEW_DRIVE = 1.2  # step of the drive, which takes VG about 0.5 V off VREF2
+SLEW_C = "0.8p"  # Cp, so that OUT carries the channel's load with the 2 pF next stage
 
 
 def slew(session):
-    """Falling slew rate of deboost_ota as a unity-gain follower, in V/s.
+    """Falling slew rate of deboost_ota in an inverting stage like the channel's, in V/s.
 
-    The input steps over OUT's span with 5 ns edges, which overdrives the pair by several times its
-    linear range, and IBIAS comes from the bias block at this corner. This loads a second circuit
-    into the session, so it must come after every run on the channel.
+    The inputs sit at VREF2 from the bias block, as in the channel, and IBDEB comes from the same
+    block at this corner. A follower would put the pair at OUT's level and starve the degenerated
+    tail. The drive couples through 0.8 pF into VG against 0.8 pF from OUT, so its step overdrives
+    the pair fully while OUT falls through its span. This loads a second circuit into the session,
+    so it must come after every run on the channel.
     """
     body = "\n".join([
         "vdda vdda_src 0 {vdd}",
@@ -218,9 +251,14 @@ def slew(session):
         "xbias vdda 0 ibcsa ibdeb ibrst vref1t vref2t vl bias",
         "xloadcsa ibcsa ibcsa vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
         "xloadrst ibrst ibrst vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
-        f"vstep step_src 0 pwl(0 {SLEW_HIGH} {SLEW_START} {SLEW_HIGH} {SLEW_START + 5e-9:.9e} {SLEW_LOW})",
-        "rstep step_src inp 1k",
-        "xdut vdda 0 inp out out ibdeb deboost_ota",
+        f"vstep step 0 pwl(0 0 {SLEW_START} 0 {SLEW_START + 5e-9:.9e} {SLEW_DRIVE})",
+        f"bdrive drive 0 v=2*v(vref2t)-{SLEW_HIGH}+v(step)",
+        # Gain -1 about VREF2, with resistors that set the rest level and no more
+        f"cin drive vg {SLEW_C}",
+        "rin drive vg 10meg",
+        f"cfb out vg {SLEW_C}",
+        "rfb out vg 10meg",
+        "xdut vdda 0 vref2t vg out ibdeb deboost_ota",
         "cload out 0 2p",
     ])
     session.load(deck("Dunlin de-boost slew run", body, top=None))

@@ -45,38 +45,38 @@ class CachedHits:
         self.hits = responses
 
 
-def hit_with_tail(tail, slow_rise=0.0):
-    """A falling 0.4 V step at INJECT with a 0.5 us tail of the given size, plus a slow first-stage rise."""
+def hit_with_tail(tail, rise=0.1e-6, decay=0.5e-6):
+    """A falling 0.4 V step at INJECT with a first-order rise and a tail of the given size."""
     from dunlin import channel
 
     time = np.linspace(0, channel.FINAL + 0.1e-6, 22201)
     t = np.clip(time - channel.INJECT, 0, None)
-    shape = 1 + tail * np.exp(-t / 0.5e-6) - slow_rise * np.exp(-t / 0.25e-6)
-    return time, 0.64 - 0.4 * np.where(time > channel.INJECT, shape, 0.0)
+    shape = 1 - np.exp(-t / rise) + tail * (np.exp(-t / decay) - np.exp(-t / rise))
+    return time, 0.64 - 0.4 * shape
 
 
-def test_criterion_adds_the_weighted_early_residue():
+def test_criterion_reads_the_tail_four_rise_times_after_the_hit():
     from dunlin import channel
 
-    session = CachedHits({3: hit_with_tail(-0.05)})
-    late = 100 * 0.05 * np.exp(-4)
-    early = 100 * 0.05 * np.exp(-1)
-    assert channel.residue(session, 3) == pytest.approx(late, rel=1e-3)
-    assert channel.residue(session, 3, channel.EARLY) == pytest.approx(early, rel=1e-3)
-    assert channel.criterion(session, 3) == pytest.approx(late + channel.EARLY_WEIGHT * early, rel=1e-3)
+    session = CachedHits({code: hit_with_tail(-0.05) for code in (3, 4)})
+    moment = channel.tail_time(session) - channel.INJECT
+    # 10 to 90 % of a first-order rise is ln 9 time constants; the undershooting tail slows it a little
+    assert 4 * np.log(9) * 0.1e-6 < moment < 1.2 * 4 * np.log(9) * 0.1e-6
+    expected = 100 * (np.exp(-moment / 0.1e-6) + 0.05 * (np.exp(-moment / 0.5e-6) - np.exp(-moment / 0.1e-6)))
+    assert channel.criterion(session, 3) == pytest.approx(expected, rel=1e-3)
 
 
 def test_criterion_search_finds_the_matched_code():
     from dunlin import channel
 
-    # Each code adds 3 % of boost, code 5 matches; a slow rise the code cannot remove stays in
-    session = CachedHits({code: hit_with_tail(0.03 * (code - 5), slow_rise=0.3) for code in range(8)})
-    best, criteria = trim.search(lambda code: channel.criterion(session, code))
-    assert best in (5, 6)
-    assert all(criteria[a] > criteria[b] for a, b in zip(sorted(criteria), sorted(criteria)[1:]))
-    # Without the slow rise the match itself is the zero
-    session = CachedHits({code: hit_with_tail(0.03 * (code - 5)) for code in range(8)})
-    assert trim.search(lambda code: channel.criterion(session, code))[0] == 5
+    # Each code adds 3 % of boost and code 5 matches, with a fast rise and with one as slow as the
+    # slow corner's, whose residue at 1 us would outweigh the tail
+    for rise, decay in ((0.08e-6, 0.36e-6), (0.3e-6, 0.73e-6)):
+        session = CachedHits({code: hit_with_tail(0.03 * (code - 5), rise, decay) for code in range(8)})
+        best, criteria = trim.search(lambda code: channel.criterion(session, code))
+        assert best == 5
+        assert all(criteria[a] > criteria[b] for a, b in zip(sorted(criteria), sorted(criteria)[1:]))
+        assert channel.residue(session, 5, channel.INJECT + 1e-6) > 1 or rise < 0.1e-6
 
 
 def test_criterion_refuses_a_dead_output():
