@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run's folder: eight-code transfer and INL, noise density, frames."""
+"""Datasheet plots from a sign-off run's folder: eight-code transfer and INL, noise density, frames, step."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import measure  # noqa: E402
-from dunlin.channel import FULL_SCALE_V, ideal_test_step  # noqa: E402
+from dunlin.channel import BASELINE, FINAL, INJECT, FULL_SCALE_V, ideal_test_step  # noqa: E402
 
 READ_DELAY = 50e-9  # as the frames bench reads OUT after each strobe
 CORNERS = ("typical", "slow", "fast")
@@ -91,12 +91,38 @@ def waveform(run, output):
     figure.savefig(output, dpi=100)
 
 
+def step(run, output):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for corner in CORNERS:
+        rows = np.loadtxt(run / "spec" / "trim" / corner / "step.txt", skiprows=1, ndmin=2)
+        time, out, vz, vg = rows.T
+        base = measure.at(time, out, BASELINE)
+        final = measure.at(time, out, FINAL)
+        after = 1e6 * (time - INJECT)
+        line, = top.plot(after, (out - base) / (final - base), label=corner)
+        bottom.plot(after, vz - measure.at(time, vz, BASELINE), color=line.get_color(), label=f"VZ, {corner}")
+        bottom.plot(after, vg - measure.at(time, vg, BASELINE), "--", color=line.get_color(), label=f"VG, {corner}")
+    top.axhspan(0.95, 1.05, color="0.85", label="5 % band")
+    top.set_ylabel("OUT step, normalised")
+    top.legend(fontsize=8, loc="lower right")
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("change from rest, V")
+    bottom.set_xlabel("time after the hit, us")
+    bottom.set_xlim(-0.2, 3.0)
+    bottom.legend(fontsize=7, ncol=3)
+    bottom.grid(alpha=0.3)
+    figure.suptitle("40 fC hit at the trimmed code (trim bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def main(run, folder):
     run, folder = Path(run), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     transfer(run, folder / "transfer.png")
     noise(run, folder / "noise.png")
     waveform(run, folder / "frames.png")
+    step(run, folder / "step.png")
 
 
 if __name__ == "__main__":

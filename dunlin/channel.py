@@ -117,7 +117,7 @@ def hit_response(session, code):
 
 
 STEP_SPACING = 10e-9
-STEP_SPAN = (BASELINE - 0.1e-6, INJECT + 3e-6)
+STEP_SPAN = (BASELINE - 0.1e-6, FINAL)
 
 
 def write_step(session, code, path):
