@@ -25,7 +25,7 @@ T {3 pF, corner near 160 kHz} 640 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -30 0 1 {name=l7 lab=NB}
 C {lab_pin.sym} 680 30 0 1 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=112u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail 80 uA, 32 units, for a slew rate near 6.5 V/us on CC} 980 70 0 0 0.2 0.2 {}
+T {tail 80 uA, 32 units: 3.2 to 11.8 V/us on CC, at least 3 times a linear full-scale step} 980 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 1040 -30 0 1 {name=l11 lab=VDDA}
