@@ -263,8 +263,9 @@ deboost_ota, bias and test_array as schematics.
 
 - **Most of the overshoot was linear.** The zero-pole network sits inside csa_ota's loop, so the
   closed-loop VZ has two poles near 0.13 and 0.15 us, not the single Rz Cz pole at 0.24 us that
-  R1 C1 was sized to cancel. The zero of R1 C1 then lifted OUT past its final value. Fix: C1 of 28
-  units in place of 60, so R1 C1 sits below both poles. The freed array units are dummies on VSSA.
+  R1 C1 was sized to cancel (an AC reading at typical made before this change, not repeated here).
+  The zero of R1 C1 then lifted OUT past its final value. Fix: C1 of 28 units in place of 60, so
+  R1 C1 (about 0.125 us) sits just below both poles. The freed array units are dummies on VSSA.
   OUT now has the same shape at 4 fC and 40 fC (overshoot 0.71 and 0.69 % at code 3, typical),
   and VG's peak scales with the charge (7.5 and 74 mV at typical, 6.5 and 64 mV at slow, 9.4 and
   94 mV at fast), so the chain is linear to full scale. These waveforms were read in one ngspice
@@ -275,7 +276,7 @@ deboost_ota, bias and test_array as schematics.
 - **The slew run did not slew.** It drove deboost_ota as a follower with a 0.35 V step. Over the
   window it reads, the degenerated pair was not fully steered (the off side still carried 9 to
   29 uA at typical and 23 to 44 uA at fast), and with both inputs at OUT's level (0.62 V) the tail
-  sat near triode. The run read 6.53, 4.45 and 8.62 V/us at typical, slow and fast. Fix: the run
+  fell to 22 uA at slow. The run read 6.53, 4.45 and 8.62 V/us at typical, slow and fast. Fix: the run
   is an inverting stage with unity gain about VREF2 from the bias block, as in the channel, with
   0.8 pF (Cp) from OUT to VG beside the 2 pF load. A 1.2 V drive step takes VG about 0.5 V off
   VREF2, the off side carries under 1 uA, and the run reads 6.71, 3.15 and 11.83 V/us. At slow the
