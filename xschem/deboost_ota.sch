@@ -25,7 +25,7 @@ T {3 pF, corner near 160 kHz} 640 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -30 0 1 {name=l7 lab=NB}
 C {lab_pin.sym} 680 30 0 1 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M5 w=112u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail 80 uA, 32 units: 3.2 to 11.8 V/us on CC, at least 3 times a linear full-scale step} 980 70 0 0 0.2 0.2 {}
+T {tail 80 uA, 32 units: 3.1 to 11.8 V/us on CC, at least 3 times a linear full-scale step} 980 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 1040 -30 0 1 {name=l11 lab=VDDA}
@@ -48,14 +48,14 @@ C {lab_pin.sym} 20 290 0 1 {name=l21 lab=X1}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=S2}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=CS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=M3 w=128u l=8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 2 x W/L for the 80 uA tail: keeps M4 saturated at fast; at 4 x on L = 4u the fast operating point failed} 300 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=M3 w=64u l=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, Vgs near M6 Vgs} 300 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 230 0 1 {name=l25 lab=D1}
 C {lab_pin.sym} 320 260 0 0 {name=l26 lab=D1}
 C {lab_pin.sym} 360 290 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} 360 260 0 1 {name=l28 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=M4 w=128u l=8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 2 x W/L for the 80 uA tail: keeps M4 saturated at fast; at 4 x on L = 4u the fast operating point failed} 640 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=M4 w=64u l=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, Vgs near M6 Vgs} 640 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 230 0 1 {name=l29 lab=X1}
 C {lab_pin.sym} 660 260 0 0 {name=l30 lab=D1}
 C {lab_pin.sym} 700 290 0 1 {name=l31 lab=VSSA}
