@@ -257,9 +257,10 @@ stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no op
 
 A 40 fC hit on the drawn core overshot its final value by 15 % at typical, with VG 108 to 122 mV
 off virtual ground and OUT's steepest slope in proportion to the bias current. The figures below
-come from `signoff sim signoff/dunlin.toml BENCH --corner CORNER` on the circuit of commit 5d85ff0
-(later commits change benches only), with csa_ota, zp_network and reset_switch extracted and
-deboost_ota, bias and test_array as schematics.
+come from `signoff sim signoff/dunlin.toml BENCH --corner CORNER` with csa_ota, zp_network and
+reset_switch extracted and deboost_ota, bias and test_array as schematics. The circuit is that of
+commit 5d85ff0, which commit 1bcc4f1 restores after the mirror trials below, and the benches are
+those of commit 61dd2bd unless a run names another.
 
 - **Most of the overshoot was linear.** The zero-pole network sits inside csa_ota's loop, so the
   closed-loop VZ has two poles near 0.13 and 0.15 us, not the single Rz Cz pole at 0.24 us that
@@ -269,19 +270,19 @@ deboost_ota, bias and test_array as schematics.
   OUT now has the same shape at 4 fC and 40 fC (overshoot 0.71 and 0.69 % at code 3, typical),
   and VG's peak scales with the charge (7.5 and 74 mV at typical, 6.5 and 64 mV at slow, 9.4 and
   94 mV at fast), so the chain is linear to full scale. These waveforms were read in one ngspice
-  session per corner on the trim bench's netlist, outside signoff.
+  session per corner on the trim bench's netlist of commit 5d85ff0, outside signoff.
 - **deboost_ota slewed.** Its 20 uA tail against the 8.5 pF Miller capacitor gave about 2.4 V/us.
   Fix: an 80 uA tail with 2.8 kOhm of source degeneration in each input branch, which keeps the
   pair's gm near its old value and so keeps CC.
 - **The slew run did not slew.** It drove deboost_ota as a follower with a 0.35 V step. Over the
   window it reads, the degenerated pair was not fully steered (the off side still carried 9 to
   29 uA at typical and 23 to 44 uA at fast), and with both inputs at OUT's level (0.62 V) the tail
-  fell to 22 uA at slow. The run read 6.53, 4.45 and 8.62 V/us at typical, slow and fast. Fix: the run
-  is an inverting stage with unity gain about VREF2 from the bias block, as in the channel, with
-  0.8 pF (Cp) from OUT to VG beside the 2 pF load. A 1.2 V drive step takes VG about 0.5 V off
-  VREF2, the off side carries under 1 uA, and the run reads 6.71, 3.15 and 11.83 V/us. At slow the
-  tail is still only 54 uA at rest and 48 uA while slewing, because CS sits 0.17 V below VDDA at
-  1.08 V.
+  fell to 22 uA at slow. The run read 6.53, 4.45 and 8.62 V/us at typical, slow and fast. Fix: the
+  run is an inverting stage with unity gain about VREF2 from the bias block, as in the channel,
+  with 0.8 pF (Cp) from OUT to VG beside the 2 pF load. A 1.2 V drive step takes VG about 0.5 V
+  off VREF2 and the off side carries under 1 uA. The run now reads 6.71, 3.15 and 11.83 V/us.
+  At slow the tail is only 54 uA at rest and 48 uA while slewing, because CS sits 0.17 V below
+  VDDA at 1.08 V.
 - **The trim search did not see the pole-zero match.** A mismatch between Rz Cz and Rp Cp leaves a
   tail with the time constant Rp Cp (about 0.36 us at fast, 0.53 us at typical, 0.73 us at slow).
   At 2 us that tail has nearly gone at fast, where codes 4, 5 and 6 read 0.026, 0.039 and
@@ -290,9 +291,28 @@ deboost_ota, bias and test_array as schematics.
   weight of 0.02 it moved the choice from code 2 to code 3 at typical and slow. The chain's rise
   decays about as slowly at slow as the tail at fast, so no fixed reading time serves every corner.
   Fix: the search nulls the residue at four rise times (10 to 90 %, of the code-4 hit) after the
-  hit, one time for every code. That is 1.44 us at typical, 2.30 us at slow and 0.82 us at fast,
-  where one code moves the residue by 0.4 to 0.6 % and the rise has decayed. The criterion is now
-  the tail of the pole-zero mismatch alone, and the search picks code 2 at all three corners.
+  hit, one time for every code. That is about 1.45 us at typical, 2.3 us at slow and 0.82 us at
+  fast, where one code moves the residue by 0.4 to 0.6 % and the rise has decayed. The criterion
+  is now the tail of the pole-zero mismatch alone.
+- **The 80 uA tail pushed M4 toward triode at hot corners.** Four times the current in the
+  64/8 um mirror raised its Vgs well above X1, which M6 holds near its own Vgs (D1 at 0.41 V and
+  X1 at 0.20 V at fast). The first stage lost gain: at fast the conversion gain fell from 11.03 to
+  10.59 mV/fC, the INL rose from 0.111 to 0.595 % FS and the test-mode gain error from 0.23 to
+  4.38 %. All three rows are still met. Three wider mirrors were tried, and none is kept:
+  - 256/8 um, the old current density (commit 600fa75): the test step at fast read 0.991 of ideal,
+    but D1's fourfold gate capacitance kept M4 sinking while the pair slewed, and the slew margin
+    at slow fell to 2.97 (trim bench).
+  - 128/4 um, the same W/L at the old gate area (commit 2591d49): the test error at fast was
+    1.09 %, the INL at fast 0.106 % FS and the slew rate 7.55 and 3.38 V/us at typical and slow,
+    but the stability bench found no operating point at fast ("timestep too small" after gmin and
+    source stepping).
+  - 128/8 um, twice the old W/L (commit 9ccf46e): the test error at fast was 1.75 %, the INL
+    0.105 % FS, the slew margin at slow 3.16, and the stability bench converged at all three
+    corners, but the start-up bench's operating point from a zero guess failed at typical.
+
+  The mirror is back at 64/8 um. The last two failures are of Newton's path to the operating point,
+  which is already fragile at hot, fast corners (Open findings). A fourth size was not tried for
+  lack of time.
 
 | trim bench | typical | slow | fast |
 |---|---|---|---|
@@ -300,30 +320,40 @@ deboost_ota, bias and test_array as schematics.
 | overshoot, % | 0.047 | 0 | 0.156 |
 | residue at 0.5 us, % | 8.18 | 21.92 | 1.14 |
 | residue at 2 us (settle row), % | 0.016 | 0.178 | 0.077 |
+| tail read at, us after the hit | 1.44 | 2.30 | 0.82 |
 | INL, % FS | 0.108 | 0.120 | 0.595 |
 | slew rate, V/us | 6.71 | 3.15 | 11.83 |
 | largest dOUT/dt of a linear 40 fC step, V/us | 1.59 | 0.94 | 2.45 |
 | slew margin | 4.21 | 3.35 | 4.82 |
 
-The cost of the change, on the same core before (sign-off figures of the drawn core) and after:
+The cost of the whole change, before (sign-off figures of the drawn core) and after:
 
 | figure | before | after |
 |---|---|---|
 | ENC, slow at 85 C (noise bench), e- rms | 263.46 | 236.02 |
+| ENC, typical (noise bench), e- rms | 259.6 | 234.60 |
 | csa_ota phase margin, typical / slow / fast, deg | 72.66 / 76.82 / 68.41 | 72.97 / 77.13 / 68.70 |
 | deboost_ota phase margin, typical / slow / fast, deg | 77.93 / 84.42 / 68.27 | 82.59 / 87.18 / 81.77 |
 | power, typical, uW | 407 | 476.8 |
+| conversion gain, typical / slow / fast, mV/fC | 10.05 / 9.20 / 11.03 | 10.02 / 9.19 / 10.59 |
+| test-mode gain error, typical / slow / fast, % | 0.62 / 0.86 / 0.23 | 0.33 / 0.64 / 4.38 |
 | start-up, typical / slow / fast, us | 4.2 / 7.2 / 2.1 | 5.02 / 8.25 / 2.64 |
+| INL, typical / slow / fast, % FS | 0.105 / 0.101 / 0.111 | 0.108 / 0.120 / 0.595 |
+| settling with mismatch, 10 samples, worst, % | 0.093 | 0.124 |
+| test-mode gain with mismatch, 10 samples, worst, % | 1.49 | 1.87 |
+| VZ linear swing at slow, mV | 650 | 649.7 |
 
-The ENC fell because the smaller C1 lowers the de-boost stage's gain for noise above Rz Cz. The
-degeneration resistors add 31.6 and 31.2 e- of their own at slow and 85 C. The start-up grows
-because the four-times larger tail device loads the 320 kOhm bias filter.
+The smaller C1 lowers the de-boost stage's gain for noise above Rz Cz, which we take to be why the
+ENC fell; the bench's shares before the change were not read again. The degeneration resistors add
+31.6 and 31.2 e- at slow and 85 C. The start-up grows by 0.6 to 1.1 us. The four-times larger tail
+device on the 320 kOhm bias filter is the likely cause, which was not checked.
 
-- Open: the search now sits at code 2 of 0 to 7 at every corner, two codes from the end of the
-  range. At ff, 1.08 V, 85 C with bcs passives the earlier search ended at code 0 (Crossings), and
-  the tail criterion asks for lower codes at fast, so the range is probably short there. That
-  crossing was not run again. Recentring Rz by four units would put the corners at code 4 and
-  needs zp_network redrawn.
+- Open: the search now sits at code 2 of 0 to 7 at every corner. At ff, 1.08 V, 85 C with bcs
+  passives the earlier search ended at code 0 (Crossings), and the tail criterion asks for lower
+  codes at fast, so the range is probably short there. That crossing was not run again. Recentring
+  Rz by about four units would put the corners near code 4, and needs zp_network redrawn.
+- Open: the fast corner keeps the loss of the 80 uA tail in the 64/8 um mirror (above). The
+  test-mode gain error there is 4.38 % against a limit of 5 %, and the INL 0.595 % FS against 1 %.
 
 ## Real-number model
 
