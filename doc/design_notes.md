@@ -342,6 +342,7 @@ The cost of the whole change, before (sign-off figures of the drawn core) and af
 | settling with mismatch, 10 samples, worst, % | 0.093 | 0.124 |
 | test-mode gain with mismatch, 10 samples, worst, % | 1.49 | 1.87 |
 | VZ linear swing at slow, mV | 650 | 649.7 |
+| eight-code sweep (frames bench), typical / slow / fast, % FS | 0.57 / 0.95 / 0.57 | 0.36 / 0.88 / 4.72 |
 
 The smaller C1 lowers the de-boost stage's gain for noise above Rz Cz, which we take to be why the
 ENC fell; the bench's shares before the change were not read again. The degeneration resistors add
@@ -353,7 +354,9 @@ device on the 320 kOhm bias filter is the likely cause, which was not checked.
   codes at fast, so the range is probably short there. That crossing was not run again. Recentring
   Rz by about four units would put the corners near code 4, and needs zp_network redrawn.
 - Open: the fast corner keeps the loss of the 80 uA tail in the 64/8 um mirror (above). The
-  test-mode gain error there is 4.38 % against a limit of 5 %, and the INL 0.595 % FS against 1 %.
+  eight-code sweep there is 4.72 % FS against a limit of 5 %, the test-mode gain error 4.38 %
+  against 5 %, and the INL 0.595 % FS against 1 %. All are met, with little margin left, and the
+  frames bench runs at code 4, two codes from the trimmed match.
 
 ## Real-number model
 
