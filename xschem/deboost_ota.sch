@@ -111,3 +111,45 @@ C {lab_pin.sym} 1360 810 0 1 {name=l62 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1700 780 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1700 750 0 1 {name=l63 lab=S2}
 C {lab_pin.sym} 1700 810 0 1 {name=l64 lab=VSSA}
+T {ANTI-WINDUP} 0 960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MW1 w=3.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 uA, one unit of M7} -40 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=l65 lab=WINDUP}
+C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=NB}
+C {lab_pin.sym} 20 1010 0 1 {name=l67 lab=VDDA}
+C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1040 0 0 {name=MW2 w=10u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two fingers of M6 against one unit of M7: WINDUP falls once X1 is about 30 mV above rest} 300 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1010 0 1 {name=l69 lab=WINDUP}
+C {lab_pin.sym} 320 1040 0 0 {name=l70 lab=X1}
+C {lab_pin.sym} 360 1070 0 1 {name=l71 lab=VSSA}
+C {lab_pin.sym} 360 1040 0 1 {name=l72 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1040 0 0 {name=MW3 w=10u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {steers the tail into the mirror, so X1 stops near the trip while OUT sits on its rail} 640 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1070 0 1 {name=l73 lab=D1}
+C {lab_pin.sym} 660 1040 0 0 {name=l74 lab=WINDUP}
+C {lab_pin.sym} 700 1010 0 1 {name=l75 lab=CS}
+C {lab_pin.sym} 700 1040 0 1 {name=l76 lab=CS}
+C {sg13g2_pr/rhigh.sym} 1020 1040 0 0 {name=RH w=0.5u l=165u m=1 b=0 model=rhigh spiceprefix=X body=VSSA}
+T {450 kOhm} 980 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1010 0 1 {name=l77 lab=WINDUP}
+C {lab_pin.sym} 1020 1070 0 1 {name=l78 lab=HOLD}
+C {sg13g2_pr/cap_cmim.sym} 1360 1040 0 0 {name=CH w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+T {1 pF: HOLD lags WINDUP by about 0.2 us as X1 comes back} 1320 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1360 1010 0 1 {name=l79 lab=HOLD}
+C {lab_pin.sym} 1360 1070 0 1 {name=l80 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1040 0 0 {name=MW4 w=10u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch, on the supply side so that BOOST has a defined level at rest} 1660 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 1070 0 1 {name=l81 lab=BOOST}
+C {lab_pin.sym} 1680 1040 0 0 {name=l82 lab=HOLD}
+C {lab_pin.sym} 1720 1010 0 1 {name=l83 lab=VDDA}
+C {lab_pin.sym} 1720 1040 0 1 {name=l84 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MW5 w=28u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {at most 20 uA, a quarter of the tail, so MW3 still closes the clamp with the boost on; it adds to M1's share while the stage leaves the rail after a reset} -40 1370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1330 0 1 {name=l85 lab=D1}
+C {lab_pin.sym} -20 1300 0 0 {name=l86 lab=NB}
+C {lab_pin.sym} 20 1270 0 1 {name=l87 lab=BOOST}
+C {lab_pin.sym} 20 1300 0 1 {name=l88 lab=VDDA}
+C {sg13g2_pr/cap_cpara.sym} 340 1300 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 340 1270 0 1 {name=l89 lab=WINDUP}
+C {lab_pin.sym} 340 1330 0 1 {name=l90 lab=VSSA}

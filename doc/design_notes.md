@@ -358,6 +358,60 @@ device on the 320 kOhm bias filter is the likely cause, which was not checked.
   against 5 %, and the INL 0.595 % FS against 1 %. All are met, with little margin left, and the
   frames bench runs at code 4, two codes from the trimmed match.
 
+## Overload
+
+After a charge of ten times full scale (400 fC) the next frame must read its 20 fC step within 1 %
+FS of a clean frame's. benches/overload.sp runs a clean 20 fC frame, the overload in the next and
+20 fC again, read at the sequencer's samples. Figures in this section come from `signoff sim
+signoff/dunlin.toml overload --corner CORNER` on the drawn core as extracted, with deboost_ota,
+bias and test_array as schematics, unless a run outside CI is named. On the branch with
+deboost_ota's 80 uA tail and C1 of 28 units, and before the changes below, the row read 25.5 % FS
+at slow, 6.72 % at typical and 0.009 % at fast.
+
+- **deboost_ota winds up and leaves its rail late.** At slow the overload stops VZ at 1.08 V, IN
+  falls to 0.16 V, VG rises to 0.73 V and OUT sits at 1 mV, so the first stage of deboost_ota
+  drives X1, the gate of the 640/8 um output sink, to 1.07 V. When the reset starts, VZ is back at
+  VREF1 within 0.2 us, but the first stage discharges M6's gate at only 0.5 to 0.7 V/us. OUT left
+  its rail 1.6 us after the start of the reset, 0.6 us after the R1/4 and Rp/4 shunts had opened,
+  so Cp's charge then decayed with the whole Rp Cp and the baseline sample read 0.12 V low (ngspice
+  outside CI on the bench's netlist, with X1, D1, CS and VG probed). The VREF1 hold follows IN by
+  about 10 mV during the overload, but it is sampled again within the reset, and IN is back at
+  VREF1 when the reset ends, so the holds were left as they are.
+- **Attempt 1, a clamp on X1 (MW1 to MW3 in deboost_ota).** Two fingers of M6 against one unit of
+  M7 pull WINDUP low once X1 is about 30 mV above rest, and MW3 then steers the tail into the
+  mirror, so X1 stops near 0.28 V at slow instead of VDDA. A 40 fC step moves X1 by 15 to 20 mV
+  (outside CI), so the clamp stays off in normal frames. The row read 1.25 % FS at slow, 0.049 % at
+  typical and 0.25 % at fast. At slow the loop closes about 0.25 us into the reset, and the stage
+  then leaves the rail with its degenerated pair about 0.1 V off balance. That gives about 14 uA of
+  differential current, so OUT was still 40 mV short when the reset ended.
+- **Attempt 2, MW3 fed from VDDA with 2 pF on WINDUP.** The capacitor was to keep MW3 on while the
+  stage leaves its rail. The row read 0.083 % FS at slow, 0.18 % at typical and 0.22 % at fast, but
+  with the delay inside the clamp's loop the clamp became a relaxation oscillator during the
+  overload. At slow OUT rose to 0.99 V about 1.3 us into the overload and rang for the rest of the
+  frame, so the figure depended on where the ringing stood when the reset came. MW3 from VDDA
+  without the capacitor oscillated too (ngspice outside CI). Dropped.
+- **Attempt 3, the clamp of attempt 1 with a held boost (RH, CH, MW4 and MW5).** WINDUP reaches MW4
+  through 450 kOhm and 1 pF, so MW4 stays on for about 0.2 us after X1 comes back, and MW5 then
+  adds at most 20 uA, a quarter of the tail, to M1's share. The boost is bounded below the tail, so
+  MW3 still closes the clamp with the boost fully on and the overload state is steady. With the
+  switch between MW5 and the mirror the row read 0.45 % FS at slow, 0.22 % at typical and 0.27 % at
+  fast, but the stability bench at fast found no operating point (dynamic and true gmin stepping
+  and source stepping failed from the power-up seed). With the switch on the supply side the
+  operating point converges again. The row now reads 0.49 % FS at slow, 0.24 % at typical and 0.21
+  % at fast, and X1 peaks at 0.32 V at typical.
+- **Tried outside CI and not taken (ngspice on the bench's netlist, slow).** Holding the de-boost
+  shunts 0.3 us past the end of the reset, with a close variant of attempt 1, read 0.41 % FS, but
+  the clean 20 fC step moved from 181.5 to 179.7 mV. VZ shifts by 6 mV when R1's shunt opens while
+  the first stage already integrates, so the gain and trim rows would move. An ideal clamp holding
+  VZ below 0.75 V took that variant from 1.09 to 0.92 % FS only.
+- What is left at typical and fast (about 0.2 % FS) was not traced further.
+
+The clamp, the hold and the boost cost 0.11 e- of noise. ENC at the slow corner at 85 C is 236.67
+e- before the change and 236.78 e- after it, with deboost_ota's share going from 80.47 to 80.62 e-
+(`signoff sim signoff/dunlin.toml noise --corner slow`, schematic of deboost_ota on the drawn
+core). MW1 adds 2.5 uA at rest, and MW3 to MW5 carry current only during an overload and for about
+0.2 us after it.
+
 ## Real-number model
 
 model/dunlin_model.sv integrates the channel's node equations once a nanosecond: the first stage
