@@ -364,9 +364,11 @@ After a charge of ten times full scale (400 fC) the next frame must read its 20 
 FS of a clean frame's. benches/overload.sp runs a clean 20 fC frame, the overload in the next and
 20 fC again, read at the sequencer's samples. Figures in this section come from `signoff sim
 signoff/dunlin.toml overload --corner CORNER` on the drawn core as extracted, with deboost_ota,
-bias and test_array as schematics, unless a run outside CI is named. On the branch with
-deboost_ota's 80 uA tail and C1 of 28 units, and before the changes below, the row read 25.5 % FS
-at slow, 6.72 % at typical and 0.009 % at fast.
+bias and test_array as schematics, unless a run outside CI is named. The cause and the three
+attempts were worked out on the circuit of commit 5d85ff0 (80 uA de-boost tail, C1 of 28 units),
+where the row read 25.5 % FS at slow, 6.72 % at typical and 0.009 % at fast. The design was then
+measured again on commit 600fa75, which widens deboost_ota's mirror, and its figures are in the
+table below.
 
 - **deboost_ota winds up and leaves its rail late.** At slow the overload stops VZ at 1.08 V, IN
   falls to 0.16 V, VG rises to 0.73 V and OUT sits at 1 mV, so the first stage of deboost_ota
@@ -397,20 +399,45 @@ at slow, 6.72 % at typical and 0.009 % at fast.
   switch between MW5 and the mirror the row read 0.45 % FS at slow, 0.22 % at typical and 0.27 % at
   fast, but the stability bench at fast found no operating point (dynamic and true gmin stepping
   and source stepping failed from the power-up seed). With the switch on the supply side the
-  operating point converges again. The row now reads 0.49 % FS at slow, 0.24 % at typical and 0.21
-  % at fast, and X1 peaks at 0.32 V at typical.
+  operating point converged, and the row read 0.49, 0.24 and 0.21 % FS. This is the design.
 - **Tried outside CI and not taken (ngspice on the bench's netlist, slow).** Holding the de-boost
   shunts 0.3 us past the end of the reset, with a close variant of attempt 1, read 0.41 % FS, but
   the clean 20 fC step moved from 181.5 to 179.7 mV. VZ shifts by 6 mV when R1's shunt opens while
   the first stage already integrates, so the gain and trim rows would move. An ideal clamp holding
   VZ below 0.75 V took that variant from 1.09 to 0.92 % FS only.
 - What is left at typical and fast (about 0.2 % FS) was not traced further.
+- The slew run of the trim bench overdrives deboost_ota, and the clamp holds X1 at 0.34 V there
+  where it reached 0.91 V without it. The slew rate at slow reads 2.836 V/us with the clamp and
+  2.842 V/us without it (the trim bench's slew run alone, in ngspice outside CI, on the same
+  netlist), so the clamp does not limit the slew.
 
-The clamp, the hold and the boost cost 0.11 e- of noise. ENC at the slow corner at 85 C is 236.67
-e- before the change and 236.78 e- after it, with deboost_ota's share going from 80.47 to 80.62 e-
-(`signoff sim signoff/dunlin.toml noise --corner slow`, schematic of deboost_ota on the drawn
-core). MW1 adds 2.5 uA at rest, and MW3 to MW5 carry current only during an overload and for about
-0.2 us after it.
+On commit 600fa75, before (deboost_ota of that commit) and after the change, each row at the
+corner closest to its limit (`signoff sim signoff/dunlin.toml BENCH --corner CORNER`):
+
+| row | corner | before | after |
+|---|---|---|---|
+| overload_recovery, % FS | slow / typical / fast | 23.2 / 5.93 / 0.078 | 0.467 / 0.212 / 0.225 |
+| X1's peak in the overload, V | slow / typical | 1.072 / 1.134 | 0.335 / 0.326 |
+| enc, e- rms (deboost_ota's share) | slow, 85 C | 239.41 (85.52) | 239.51 (85.65) |
+| gain, mV/fC | slow | 9.171 | 9.171 |
+| inl, % FS | slow | 0.1200 | 0.1199 |
+| settle, % | slow | 0.196 | 0.196 |
+| overshoot, % | slow / fast | 0 / not run | 0 / 0.030 |
+| slew_margin | slow / fast | 2.971 (missed) / not run | 2.959 (missed) / 3.718 |
+| pm_csa, deg | typical / slow / fast | 72.98 / 77.14 / no operating point | 72.98 / 77.14 / 68.71 |
+| pm_deboost, deg | typical / slow / fast | 77.76 / 83.13 / no operating point | 77.54 / 82.94 / 69.24 |
+| power, uW | typical | 476.6 | 478.1 |
+| vz_headroom, mV | slow | 649.67 | 649.59 |
+| startup, us | slow | 8.26 | 8.29 |
+| function_typical, % FS | typical | not run | 0.370 |
+
+MW1 adds 2.5 uA at rest, and MW3 to MW5 carry current only during an overload and for about
+0.2 us after it. The slew margin at slow is missed with and without the change, since commit
+600fa75 (3.35 on commit 5d85ff0). Without the change the stability bench at fast finds no
+operating point on commit 600fa75 (twice, Newton, gmin and source stepping all failed from the
+power-up seed), and with it the operating point converges. The operating point at that corner is
+fragile (Open findings), so this is not a fix of it, and the anti-windup's first topology showed
+the same failure the other way round.
 
 ## Real-number model
 
