@@ -367,7 +367,7 @@ signoff/dunlin.toml overload --corner CORNER` on the drawn core as extracted, wi
 bias and test_array as schematics, unless a run outside CI is named. The cause and the three
 attempts were worked out on the circuit of commit 5d85ff0 (80 uA de-boost tail, C1 of 28 units),
 where the row read 25.5 % FS at slow, 6.72 % at typical and 0.009 % at fast. The design was then
-measured again on commit 600fa75, which widens deboost_ota's mirror, and its figures are in the
+measured again on commit 9ccf46e, which widens deboost_ota's mirror, and its figures are in the
 table below.
 
 - **deboost_ota winds up and leaves its rail late.** At slow the overload stops VZ at 1.08 V, IN
@@ -407,37 +407,33 @@ table below.
   VZ below 0.75 V took that variant from 1.09 to 0.92 % FS only.
 - What is left at typical and fast (about 0.2 % FS) was not traced further.
 - The slew run of the trim bench overdrives deboost_ota, and the clamp holds X1 at 0.34 V there
-  where it reached 0.91 V without it. The slew rate at slow reads 2.836 V/us with the clamp and
-  2.842 V/us without it (the trim bench's slew run alone, in ngspice outside CI, on the same
-  netlist), so the clamp does not limit the slew.
+  where it reached 0.91 V without it. On commit 600fa75 the slew rate at slow read 2.836 V/us with
+  the clamp and 2.842 V/us without it (the trim bench's slew run alone, in ngspice outside CI, on
+  the same netlist), so the clamp does not limit the slew.
 
-On commit 600fa75, before (deboost_ota of that commit) and after the change, each row at the
+On commit 9ccf46e, before (deboost_ota of that commit) and after the change, each row at the
 corner closest to its limit (`signoff sim signoff/dunlin.toml BENCH --corner CORNER`):
 
 | row | corner | before | after |
 |---|---|---|---|
-| overload_recovery, % FS | slow / typical / fast | 23.2 / 5.93 / 0.078 | 0.467 / 0.212 / 0.225 |
-| X1's peak in the overload, V | slow / typical | 1.072 / 1.134 | 0.335 / 0.326 |
-| enc, e- rms (deboost_ota's share) | slow, 85 C | 239.41 (85.52) | 239.51 (85.65) |
-| gain, mV/fC | slow | 9.171 | 9.171 |
-| inl, % FS | slow | 0.1200 | 0.1199 |
-| settle, % | slow | 0.196 | 0.196 |
+| overload_recovery, % FS | slow / typical / fast | 24.4 / 6.33 / 0.044 | 0.483 / 0.229 / 0.224 |
+| X1's peak in the overload, V | slow / typical / fast | 1.072 / 1.137 / 1.165 | 0.334 / 0.325 / 0.348 |
+| enc, e- rms (deboost_ota's share) | slow, 85 C | 237.85 (83.11) | 237.95 (83.25) |
+| inl, % FS | slow / fast | 0.1199 / not run | 0.1199 / 0.1051 |
+| settle, % | slow / fast | 0.187 / not run | 0.187 / 0.005 |
 | overshoot, % | slow / fast | 0 / not run | 0 / 0.030 |
-| slew_margin | slow / fast | 2.971 (missed) / not run | 2.959 (missed) / 3.718 |
-| pm_csa, deg | typical / slow / fast | 72.98 / 77.14 / no operating point | 72.98 / 77.14 / 68.71 |
-| pm_deboost, deg | typical / slow / fast | 77.76 / 83.13 / no operating point | 77.54 / 82.94 / 69.24 |
-| power, uW | typical | 476.6 | 478.1 |
-| vz_headroom, mV | slow | 649.67 | 649.59 |
-| startup, us | slow | 8.26 | 8.29 |
-| function_typical, % FS | typical | not run | 0.370 |
+| slew_margin | slow / fast | 3.163 / not run | 3.155 / 4.128 |
+| pm_csa, deg | typical / slow / fast | not run / not run / 68.71 | 72.97 / 77.13 / 68.71 |
+| pm_deboost, deg | typical / slow / fast | not run / not run / 74.26 | 80.14 / 85.18 / 74.00 |
+| gain, mV/fC | slow | not run | 9.178 |
+| power, uW | typical | not run | 478.3 |
+| vz_headroom, mV | slow | not run | 649.6 |
+| startup, us | slow | not run | 8.29 |
+| function_typical, % FS | typical | not run | 0.362 |
 
-MW1 adds 2.5 uA at rest, and MW3 to MW5 carry current only during an overload and for about
-0.2 us after it. The slew margin at slow is missed with and without the change, since commit
-600fa75 (3.35 on commit 5d85ff0). Without the change the stability bench at fast finds no
-operating point on commit 600fa75 (twice, Newton, gmin and source stepping all failed from the
-power-up seed), and with it the operating point converges. The operating point at that corner is
-fragile (Open findings), so this is not a fix of it, and the anti-windup's first topology showed
-the same failure the other way round.
+The change costs 0.10 e- of ENC. MW1 adds 2.5 uA at rest (on commit 600fa75 the power bench read
+476.6 uW before and 478.1 uW after), and MW3 to MW5 carry current only during an overload and for
+about 0.2 us after it.
 
 ## Real-number model
 
