@@ -366,9 +366,8 @@ FS of a clean frame's. benches/overload.sp runs a clean 20 fC frame, the overloa
 signoff/dunlin.toml overload --corner CORNER` on the drawn core as extracted, with deboost_ota,
 bias and test_array as schematics, unless a run outside CI is named. The cause and the three
 attempts were worked out on the circuit of commit 5d85ff0 (80 uA de-boost tail, C1 of 28 units),
-where the row read 25.5 % FS at slow, 6.72 % at typical and 0.009 % at fast. The design was then
-measured again on commit 9ccf46e, which widens deboost_ota's mirror, and its figures are in the
-table below.
+where the row read 25.5 % FS at slow, 6.72 % at typical and 0.009 % at fast. deboost_ota and
+zp_network of commit 566bc3c are those of 5d85ff0, and the table below is measured on it.
 
 - **deboost_ota winds up and leaves its rail late.** At slow the overload stops VZ at 1.08 V, IN
   falls to 0.16 V, VG rises to 0.73 V and OUT sits at 1 mV, so the first stage of deboost_ota
@@ -411,29 +410,31 @@ table below.
   the clamp and 2.842 V/us without it (the trim bench's slew run alone, in ngspice outside CI, on
   the same netlist), so the clamp does not limit the slew.
 
-On commit 9ccf46e, before (deboost_ota of that commit) and after the change, each row at the
+On commit 566bc3c, before (deboost_ota of that commit) and after the change, each row at the
 corner closest to its limit (`signoff sim signoff/dunlin.toml BENCH --corner CORNER`):
 
 | row | corner | before | after |
 |---|---|---|---|
-| overload_recovery, % FS | slow / typical / fast | 24.4 / 6.33 / 0.044 | 0.483 / 0.229 / 0.224 |
-| X1's peak in the overload, V | slow / typical / fast | 1.072 / 1.137 / 1.165 | 0.334 / 0.325 / 0.348 |
-| enc, e- rms (deboost_ota's share) | slow, 85 C | 237.85 (83.11) | 237.95 (83.25) |
-| inl, % FS | slow / fast | 0.1199 / not run | 0.1199 / 0.1051 |
-| settle, % | slow / fast | 0.187 / not run | 0.187 / 0.005 |
-| overshoot, % | slow / fast | 0 / not run | 0 / 0.030 |
-| slew_margin | slow / fast | 3.163 / not run | 3.155 / 4.128 |
-| pm_csa, deg | typical / slow / fast | not run / not run / 68.71 | 72.97 / 77.13 / 68.71 |
-| pm_deboost, deg | typical / slow / fast | not run / not run / 74.26 | 80.14 / 85.18 / 74.00 |
-| gain, mV/fC | slow | not run | 9.178 |
+| overload_recovery, % FS | slow / typical / fast | 25.5 / 6.72 / 0.009 | 0.491 / 0.241 / 0.211 |
+| X1's peak in the overload, V | slow / typical / fast | 1.072 / 1.139 / 1.170 | 0.334 / 0.325 / 0.347 |
+| enc, e- rms (deboost_ota's share) | slow, 85 C | 236.02 (80.71) | 236.13 (80.87) |
+| inl, % FS | slow / fast | not run | 0.120 / 0.595 |
+| settle, % | slow / fast | not run | 0.178 / 0.030 |
+| overshoot, % | slow / fast | not run | 0 / 0.208 |
+| slew_margin | slow / fast | not run | 3.346 / 4.742 |
+| pm_csa, deg | typical / slow / fast | not run / not run / 68.70 | 72.97 / 77.12 / 68.70 |
+| pm_deboost, deg | typical / slow / fast | not run / not run / 81.77 | 82.33 / 86.95 / 81.51 |
+| test_gain, % | fast | not run | 4.398 |
+| function_corners, % FS | fast | not run | 4.706 |
+| gain, mV/fC | slow | not run | 9.185 |
 | power, uW | typical | not run | 478.3 |
 | vz_headroom, mV | slow | not run | 649.6 |
 | startup, us | slow | not run | 8.29 |
-| function_typical, % FS | typical | not run | 0.362 |
 
-The change costs 0.10 e- of ENC. MW1 adds 2.5 uA at rest (on commit 600fa75 the power bench read
+The change costs 0.11 e- of ENC. MW1 adds 2.5 uA at rest (on commit 600fa75 the power bench read
 476.6 uW before and 478.1 uW after), and MW3 to MW5 carry current only during an overload and for
-about 0.2 us after it.
+about 0.2 us after it. On commit 9ccf46e, with the wider mirror that commit 1bcc4f1 took back, the
+row read 0.483, 0.229 and 0.224 % FS.
 
 ## Real-number model
 
