@@ -254,7 +254,8 @@ def slew(session):
     body = "\n".join([
         "vdda vdda_src 0 {vdd}",
         "rdda vdda_src vdda 0.5",
-        "xbias vdda 0 ibcsa ibdeb ibrst vref1t vref2t vl bias",
+        # PD on VSSA: the bias runs
+        "xbias vdda 0 ibcsa ibdeb ibrst vref1t vref2t vl 0 bias",
         "xloadcsa ibcsa ibcsa vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
         "xloadrst ibrst ibrst vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=1",
         f"vstep step 0 pwl(0 0 {SLEW_START} 0 {SLEW_START + 5e-9:.9e} {SLEW_DRIVE})",
