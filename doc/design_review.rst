@@ -145,3 +145,50 @@ and no limit was eased. Where a case was met again in simulation, the table says
      - make pex merges parallel fingers into one instance (m = finger count) with every parasitic
        capacitor kept, and the configurations name that netlist; the gain moves by 0.02 %.
      - the spec check's time in the sign-off run, recorded in the README.
+   * - Large-signal settling (second review): a 40 fC charge at typical overshot its final value
+       by 15 %, VG left virtual ground by 108 to 122 mV, OUT's steepest slope followed the bias
+       current, and the trim search, which read only the residue at 2 us, could not see the
+       pole-zero match.
+     - high
+     - Most of the overshoot was linear: with zp_network inside csa_ota's loop, VZ has two poles
+       near 0.13 and 0.15 us, and R1 C1 sized for Rz Cz left a zero. C1 is now 28 units in place of
+       60. deboost_ota slewed on its 8.5 pF Miller capacitor, and now has an 80 uA tail with
+       2.8 kOhm of source degeneration, which keeps its gm. The trim search nulls the residue four
+       rise times after the hit, where only the tail of the pole-zero mismatch is left (design
+       notes, Large-signal settling). ENC, phase margins and power moved as recorded there.
+     - overshoot and slew_margin rows of the trim bench at every corner (own rows), with the
+       residue at 0.5 us printed beside them; the step-response plot in the datasheet. CI run of commit 74927c6.
+   * - Overload (second review): after 80 fC the next frame's 20 fC step read 4 % FS low at
+       typical, and at slow the next frame was lost.
+     - high
+     - deboost_ota's first stage wound the gate of its output sink up to VDDA and left the rail
+       1.6 us after reset started, after the shunts had opened. A clamp on that gate (MW1 to MW3)
+       stops the wind-up about 30 mV above rest, and a boost held for about 0.2 us (RH, CH, MW4,
+       MW5) brings the stage back inside the reset. The ENC moves by 0.11 e-. Two other attempts
+       are recorded in the design notes, Overload.
+     - overload_recovery row (own row, 400 fC then 20 fC, at every corner). CI run of commit 74927c6.
+   * - R10: leaving power-down never re-armed csa_ota's filter bypass, so wake-up would have taken
+       75 to 125 us, and a slow supply ramp missed the bypass too.
+     - high
+     - A bias detector in csa_ota (MBD against the long sink MDS) holds the bypass armed while
+       IBIAS carries no current, which every power-up and every PD release meets. PD stops the
+       bias block and every branch it feeds. dunlin_seq holds RST high and PLATE, SAMPLE and BUSY
+       low while PD is high and for 200 cycles after its synchronised fall, and then opens a new
+       sweep. A planted fault leaves the start-up injector closed in power-down.
+     - pd_current, pd_wake and startup_slow_ramp rows (own rows), pd_sweep rows from PD raised and
+       released in the middle of a sweep, the logic bench's checks around PD, and the fault
+       pd_injector_closed caught by pd_current. CI run of commit 74927c6.
+   * - R13: the noise plan named the wrong device for the 86 e- term. M1 is csa_ota's hold-side
+       input device, whose gate current integrates on the VREF1 hold.
+     - low
+     - No device was changed for noise. Each term of the breakdown and its floor is in the design
+       notes (Noise accounting), as groundwork for the ENC stretch row.
+     - noise bench at typical, split by device and noise part from its integrated record. CI run of commit 74927c6.
+   * - The power-up seeds of the noise and stability benches were taken in the reset state, where
+       the shunt strings of R1 and Rp carry reset levels that they lose once reset ends, and at
+       typical with trim code 1 the noise bench then found no operating point.
+     - high
+     - For the integrating state the power-up releases reset and runs 5 us on before its levels
+       seed the operating point, and the stability bench seeds each state by its own run. The
+       crossing ff, 1.32 V, 85 C with wcs passives converges this way (design notes, Crossings).
+     - noise and stability benches at every corner. CI run of commit 74927c6.

@@ -25,7 +25,7 @@ test-charge mode, run by the sequencer dunlin_seq, sweeps eight charges on every
 
 ## Results
 
-All figures below come from the CI run of commit 3991975 (`.ci/run` in a fresh clone with an empty
+All figures below come from the CI run of commit 74927c6 (`.ci/run` in a fresh clone with an empty
 HOME, which runs `signoff run` on signoff/dunlin.toml and on the three analog configurations; all
 four end in SIGNOFF PASS). csa_ota, zp_network and reset_switch are drawn and simulated
 **extracted** (Magic, capacitance only; csa_ota with its fingers merged, `make pex`); deboost_ota,
@@ -36,71 +36,99 @@ terms. doc/datasheet.md has the same figures with the model's and the crossings'
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, trim code 4, extracted | 8.5 to 11.5 mV/fC | 10.05 | 9.20 | 11.03 | gain |
-| INL, eight amplitudes, extracted | at most 1 % FS | 0.105 | 0.101 | 0.111 | trim |
-| settling 2 us after 40 fC, after trim, extracted | at most 1 % | 0.008 | 0.091 | 0.004 | trim |
-| settling with mismatch, 10 samples, extracted | at most 1 % | 0.093 worst | | | match |
-| ENC, 1 kHz to 10 MHz, extracted | at most 350 e- at slow, 85 C | 259.6 (stretch 200, missed) | 263.5 at 85 C | | noise |
-| test-mode gain error, extracted | at most 5 % | 0.62 | 0.86 | 0.23 | test |
-| test-mode gain with mismatch, 10 samples, extracted | at most 5 % | 1.49 worst | | | match |
-| csa_ota phase margin, smaller of integrating and reset, extracted | at least 55 deg | 72.7 | 76.8 | 68.4 | stability |
-| deboost_ota phase margin, smaller of both states, extracted core | at least 55 deg | 77.9 | 84.4 | 68.3 | stability |
-| start-up from zero, extracted | at most 20 us | 4.2 | 7.2 | 2.1 | startup |
-| VZ linear swing at 1.08 V, -20 C, extracted | at least 450 mV | | 650 | | headroom |
-| analog power over a frame, extracted | at most 600 uW | 407 | | | power |
-| eight-code sweep by dunlin_seq, extracted | at most 2 % FS (typical), 5 % (corners) | 0.57 | 0.95 | 0.57 | frames |
-| model gain against the transistors, 40 fC settled, model on the extracted core's parameters | at most 2 % | 0.035 | | | model |
-| dynamic range on the model, 100 frames (stretch) | at least 61 dB | 57.8 (missed) | | | model |
+| conversion gain, trim code 4, extracted | 8.5 to 11.5 mV/fC | 10.02 | 9.19 | 10.59 | gain |
+| INL, eight amplitudes, extracted | at most 1 % FS | 0.108 | 0.120 | 0.594 | trim |
+| settling 2 us after 40 fC, after trim, extracted | at most 1 % | 0.019 | 0.176 | 0.075 | trim |
+| settling with mismatch, 10 samples, extracted | at most 1 % | 0.158 worst | | | match |
+| ENC, 1 kHz to 10 MHz, extracted | at most 350 e- at slow, 85 C | 235.4 (stretch 200, missed) | 236.9 at 85 C | | noise |
+| test-mode gain error, extracted | at most 5 % | 0.33 | 0.64 | 4.39 | test |
+| test-mode gain with mismatch, 10 samples, extracted | at most 5 % | 1.18 worst | | | match |
+| csa_ota phase margin, smaller of integrating and reset, extracted | at least 55 deg | 73.2 | 77.2 | 69.3 | stability |
+| deboost_ota phase margin, smaller of both states, extracted core | at least 55 deg | 82.3 | 87.0 | 81.5 | stability |
+| start-up from zero, extracted | at most 20 us | 5.2 | 8.5 | 2.7 | startup |
+| VZ linear swing at 1.08 V, -20 C, extracted | at least 450 mV | | 649 | | headroom |
+| analog power over a frame, extracted | at most 600 uW | 481 | | | power |
+| eight-code sweep by dunlin_seq, extracted | at most 2 % FS (typical), 5 % (corners) | 0.40 | 0.89 | 4.72 | frames |
+| model gain against the transistors, 40 fC settled, model on the extracted core's parameters | at most 2 % | 0.036 | | | model |
+| dynamic range on the model, 100 frames (stretch) | at least 61 dB | 59.8 (missed) | | | model |
 | failures of the sequencer's bench around the model | none | 0 | | | logic |
 | sequencer outputs unknown after reset, Icarus | none | 0 | | | logic |
 | route violations, stock OpenROAD flow | none | 0 | | | flow |
-| setup and hold slack, 5 % derate, routed | at least 0 ns | | 79.06 and 0.293 | 79.61 and 0.124 | flow |
+| setup and hold slack, 5 % derate, routed | at least 0 ns | | 59.29 and 0.273 | 59.71 and 0.114 | flow |
+
+Rows of the channel's own, in signoff/dunlin.toml, which gate CI like the specification's:
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| overshoot of the 40 fC step, after trim, extracted | at most 5 % | 0.05 | 0 | 0.15 | trim |
+| de-boost slew rate over the largest dOUT/dt of a linear 40 fC step | at least 3 | 4.19 | 3.35 | 4.75 | trim |
+| 20 fC step after 400 fC against a clean frame's, extracted | at most 1 % FS | 0.29 | 0.43 | 0.23 | overload |
+| supply current with PD high, extracted | at most 1 uA at typical | 0.70 | 0.31 (printed) | 7.61 (printed) | powerdown |
+| supply current within 5 % after PD falls, extracted | at most 20 us | 4.8 | 8.0 | 2.5 | powerdown |
+| start-up on a 100 us VDDA ramp, after the ramp, extracted | at most 20 us | 0 | 0 | 4.7 | ramp |
+| frames after PD in the middle of a sweep, extracted | at most 2 % FS (typical), 5 % (corners) | 0.40 | 0.89 | 0.98 | pdsweep |
+
+The trim bench also prints the slew rate (6.7, 3.2 and 11.7 V/us) and the residue at 0.5 us (8.2,
+21.9 and 1.2 %, the chain's own rise) beside the overshoot row. The power-down current at slow
+and fast is printed by a stretch row, since the limit binds at typical; at fast it is the leakage
+of the wide devices at 85 C.
 
 In the same run each drawn block passes DRC, LVS and its own rows in its analog configuration
-(pm_csa with csa_ota alone extracted: 68.7 to 77.2 deg; gain with zp_network alone extracted:
-9.20 to 11.03 mV/fC; the eight-code sweep with reset_switch alone extracted: 2.7 to 3.8 % FS
+(pm_csa with csa_ota alone extracted: 69.6 to 77.7 deg; gain with zp_network alone extracted:
+9.19 to 10.59 mV/fC; the eight-code sweep with reset_switch alone extracted: 1.5 to 3.0 % FS
 against 5 %, since the schematic zp_network there has none of the drawn block's wiring on IN, for
-which its ratios are now centred), and all four planted faults are caught: the floating
-test-plate unit by test_gain, the crossed interleave in zp_network's script by LVS, and both the
-signal strobe one cycle early in dunlin_seq and the swapped PLATE0 and PLATE2 wiring of the test
-array (which swaps the model's test capacitances of bits 0 and 2) by the logic bench.
+which its ratios are centred), and all five planted faults are caught: the floating test-plate
+unit by test_gain, the crossed interleave in zp_network's script by LVS, the signal strobe one
+cycle early in dunlin_seq and the swapped PLATE0 and PLATE2 wiring of the test array (which swaps
+the model's test capacitances of bits 0 and 2) by the logic bench, and the bias block's start-up
+injector left closed in power-down by pd_current.
 
 | drawn block | area (signoff figure CELL.area_um2) | notes (title) |
 |---|---|---|
-| csa_ota | 23,490 um2 | csa_ota layout |
+| csa_ota | 24,628 um2 | csa_ota layout |
 | zp_network | 17,850 um2 | zp_network layout |
 | reset_switch | 12,232 um2 | Reset switch layout |
-| dunlin_seq, routed core (flow) | 10,680 um2, 117 cells | |
+| dunlin_seq, routed core (flow) | 10,680 um2, 173 cells | |
 
 doc/pictures/ holds a picture of each block, drawn from its GDS by layout/picture.py
-(`make pictures`; the PNGs are generated and committed). The datasheet's plots in doc/plots are
-drawn by doc/plots.py from that CI run's folder (generated, committed).
+(`make pictures`; the PNGs are generated and committed). The datasheet's plots in doc/plots, the
+40 fC step response among them, are drawn by doc/plots.py from that CI run's folder (generated,
+committed).
 
-signoff/pending lists one item: the crossing ff, 1.32 V, 85 C with wcs passives, where the
-stability bench finds no operating point after four recorded attempts. The operating point at
-the fast corner is fragile in ngspice (design notes, Open findings), and in the match bench one of
-the ten samples reaches its first operating point through the transient fallback. Both stretch
-rows are missed.
+signoff/pending lists the four blocks and the top cell that are not drawn yet. The crossing ff,
+1.32 V, 85 C with wcs passives left it in this revision: seeded from the channel's own power-up,
+the stability bench measures 77.8 deg for csa_ota and 89.5 deg for deboost_ota there (design
+notes, Crossings). Both stretch rows are missed. The fast corner keeps little margin on the test
+steps and the sweep (design notes, Large-signal settling).
+
+The noise and stability benches are command benches (benches/noise.py, benches/stability.py) that
+seed their operating points with every node of the core's own power-up from zero, because Newton's
+path to the operating point is fragile at hot, fast corners (design notes, Open findings).
 
 Time of each run within that CI run, with up to 8 runs at once on 8 cores:
 
 | bench | seconds per run |
 |---|---|
-| gain | 34 to 38 |
-| stability | 14 to 19 |
-| power | 18 |
-| headroom | 44 |
-| startup | 12 to 13 |
-| trim | 169 to 183 |
-| test | 89 to 112 |
-| noise | 97 to 117 |
-| frames | 268 to 271 |
-| match, 10 samples | 101 to 132 each |
-| model | 152 |
-| logic | 54 |
-| flow | 64 |
+| gain | 25 to 26 |
+| stability | 31 to 42 |
+| power | 14 |
+| headroom | 34 |
+| startup | 10 |
+| ramp | 35 to 36 |
+| powerdown | 16 to 18 |
+| overload | 32 to 33 |
+| trim | 147 to 154 |
+| test | 68 to 70 |
+| noise | 75 to 76 |
+| frames | 217 to 223 |
+| pdsweep | 159 to 164 |
+| match, 10 samples | 67 to 71 each |
+| model | 131 |
+| logic | 48 |
+| flow | 47 |
 
-The channel's spec check took 566 s and its fault run 183 s; the whole CI run took 961 s.
+The channel's spec check took 460 s and its fault run 144 s; the whole CI run took about 14
+minutes.
 
 ## Ports
 
@@ -114,11 +142,15 @@ The channel's spec check took 566 s and its fault run 183 s; the whole CI run to
 | TESTH | analog in | high test level, 0.70 V within 50 mV, from the tester |
 | TESTL | analog in | low test level, 0.30 V within 50 mV, from the tester |
 | TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
+| PD | digital in, VDDA domain | power-down, high is off: the bias block and every branch it feeds stop, and csa_ota's filter bypass is armed again |
 
 TESTH and TESTL must stay driven in normal mode too, because they supply the plate drivers. The
-sequencer dunlin_seq (rtl/dunlin_seq.sv) takes CLK (10 MHz), RST_N, TEST_EN and RST_IN, and drives
-RST, PLATE, SAMPLE and BUSY. In test mode each frame has reset in cycles 0 to 9, a baseline SAMPLE
-at 25, injection at 30 and the signal SAMPLE at 50.
+sequencer dunlin_seq (rtl/dunlin_seq.sv) takes CLK (10 MHz), RST_N, TEST_EN, RST_IN and PD, and
+drives RST, PLATE, SAMPLE and BUSY. In test mode each frame has reset in cycles 0 to 9, a baseline
+SAMPLE at 25, injection at 30 and the signal SAMPLE at 50. While PD is high, and for 201 to 202
+cycles after it falls, RST is high and PLATE, SAMPLE and BUSY are low; a sweep that PD interrupts
+is abandoned, and a TEST_EN still high then opens a new one. PD must stay high for at least two
+clock cycles.
 
 ## Using it
 

@@ -216,7 +216,8 @@ Each block's short benches ran once, outside CI, on the revised schematics at th
 specification's ranges allow (configuration build/dev/crossings.toml, not committed; `signoff sim`
 for gain, stability, start-up, headroom, trim and test). Every row held where the bench ran.
 These runs predate zp_network's recentring and the drawn core; with the drawn core only the
-stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no operating point.
+stability bench at ff, 1.32 V, 85 C, wcs was run again, and after four attempts without a figure
+the fifth (below) measured it.
 
 | crossing | gain mV/fC | INL % FS | settle % | test % | csa / de-boost PM deg | start-up us | VZ swing mV |
 |---|---|---|---|---|---|---|---|
@@ -225,10 +226,10 @@ stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no op
 | ss, 1.08 V, 85 C, wcs | 9.20 | 0.094 | 0.042 | 1.05 | 76.9 / 76.6 | 4.6 | 561 |
 | ff, 1.08 V, 85 C, bcs | 11.09 | 0.110 | 0.001 | 0.38 | 69.2 / 66.0 | 2.1 | 560 |
 | ff, 1.08 V, 85 C, res and cap wcs | 9.21 | 0.093 | 0.028 | 1.06 | 79.2 / 75.8 | 3.6 | 594 |
-| ff, 1.32 V, 85 C, res and cap wcs | 9.23 | 0.093 | 0.008 | 1.30 | not found | 3.5 | 812 |
+| ff, 1.32 V, 85 C, res and cap wcs | 9.23 | 0.093 | 0.008 | 1.30 | 77.8 / 89.5 (drawn core, commit 4d76504) | 3.5 | 812 |
 
-- At ff, 1.32 V, 85 C with wcs passives the stability bench finds no operating point in the reset
-  state, even with the starting guesses and the shunt, so its margins are not measured there. The
+- At ff, 1.32 V, 85 C with wcs passives the stability bench found no operating point in the reset
+  state, even with the starting guesses and the shunt, so its margins were not measured there. The
   same bench with the earlier, lumped zp_network found an operating point that was not the state
   after reset. A third attempt on the drawn core added gmin stepping by factors of 3 to the 1e12 Ohm
   per node and the pivot threshold of 1e-2 (`signoff sim` of the stability bench at that crossing,
@@ -254,6 +255,17 @@ stability bench at ff, 1.32 V, 85 C, wcs was run again, and it still finds no op
   through the transient fallback, in a state with a loop gain of 2e-7, so it gave no figure. The
   cause is still not found; the closed DC loop of csa_ota through S1 or the servo is where Newton's
   outcome turns, and the bench is unchanged.
+- A fifth attempt took the route around Newton's path: the stability bench became a command bench
+  that seeds the operating point with every node of the core's own power-up from zero at that
+  crossing (40 us in reset, then, for the integrating state, 5 us after reset is released). Both
+  states converge at once, to the live state: VZ within 0.10 mV of VREF1, the holds within 0.27 and
+  0.10 mV of their taps, OUT at 0.53 V, so ngspice found no second, dead state to start in. On the
+  circuit of commit 4d76504 (`signoff sim` of the stability bench with a scratch configuration
+  build/cross.toml at ff, 1.32 V, 85 C, res, cap and hbt wcs, drawn core extracted) csa_ota's
+  margin is 77.8 deg (86.4 integrating, 77.8 in reset, crossovers 2.35 and 32.7 MHz) and
+  deboost_ota's 89.5 deg (89.5 integrating, 96.9 in reset). The crossing left signoff/pending with
+  these figures. OUT rests 0.09 V lower there than before the second cut of the signal path (0.53
+  against 0.61 V in the same run on commit 4c173d1, which gave 76.9 and 78.1 deg).
 - At ff, 1.08 V, 85 C with bcs passives the trim search ends at code 0, the end of the range, with
   a residue of 0.001 %. The range has no margin left at that crossing.
 - The bias current into csa_ota (start-up bench) is 2.63 uA at the slow corner, 5.06 uA at typical
@@ -318,9 +330,18 @@ those of commit 61dd2bd unless a run names another.
     0.105 % FS, the slew margin at slow 3.16, and the stability bench converged at all three
     corners, but the start-up bench's operating point from a zero guess failed at typical.
 
-  The mirror is back at 64/8 um. The last two failures are of Newton's path to the operating point,
-  which is already fragile at hot, fast corners (Open findings). A fourth size was not tried for
-  lack of time.
+  - 128/8 um again, on the merged channel with power-down and the anti-windup clamp (commit
+    4d76504 with that one change, `signoff sim` per bench outside CI): the test-mode gain error at
+    fast was 1.79 %, the INL at fast 0.105 % FS, the slew margin at slow 3.16 and 4.13 at fast,
+    the phase margins 73.2 / 85.2 / 69.3 deg (csa_ota) and 80.1 / 85.2 / 74.0 deg (deboost_ota) at
+    typical, slow and fast, the overload row 0.42 % FS at slow, and start-up at typical and slow
+    5.1 and 8.5 us. This time the start-up bench's operating point failed at fast ("timestep too
+    small" after the transient fallback).
+
+  The mirror is back at 64/8 um. The failures of the last three sizes are of Newton's path to the
+  operating point, which is already fragile at hot, fast corners (Open findings), and the start-up
+  bench takes its working current from a plain `op` with no seed. Seeding it from the channel's
+  own power-up, as the noise and stability benches now are, is the likely way to the wider mirror.
 
 | trim bench | typical | slow | fast |
 |---|---|---|---|
@@ -444,6 +465,30 @@ The change costs 0.11 e- of ENC. MW1 adds 2.5 uA at rest (on commit 600fa75 the 
 about 0.2 us after it. On commit 9ccf46e, with the wider mirror that commit 1bcc4f1 took back, the
 row read 0.483, 0.229 and 0.224 % FS.
 
+## Noise accounting
+
+The noise bench integrates each device's output noise over 1 kHz to 10 MHz and refers it to the
+input through the measured gain. The table splits the terms of the CI run of commit 4d76504 at
+typical (ENC 235.4 e-, trim code 2, 10.02 mV/fC, drawn core extracted) by device and by noise
+part, from the bench's integrated record (noise_integrated.raw). Terms add in power. The split
+scripts were run by hand on that record and are not committed.
+
+| term | ENC, e- rms | parts, e- rms | floor and lever |
+|---|---|---|---|
+| M2, csa_ota's IN device, 200/0.3 um | 148.5 | gate shot 120.8, flicker 79.1, channel 34.5 | gate shot: the gate current's 2 q Ig integrated on the input from the band edge f1, ENC^2 = 2 Ig / (4 pi^2 q f1), about 145 e- for the 67 pA that M2 drew at typical before this revision; it grows as the square root of the gate area. Flicker falls as the area grows, in proportion to (Cdet + Cgs) / sqrt(WL). With IN at 1.28 pF of which about 0.25 pF is M2's gate, the sum of the two is least near 31 um2, where it gives about 132 e- against 144 e- now (by hand, the channel term held). |
+| M1, csa_ota's hold-side input device, 320/0.75 um | 72.5 | gate shot 46.2, flicker 41.6, channel 37.2 | the gate shot part is M1's gate current integrated on the 6 pF VREF1 hold, which the loop carries to IN; it falls with a larger hold and grows as the square root of M1's area. The flicker and channel parts are M1's share of the pair's input noise, as for M2; its four times larger area keeps its flicker below M2's. |
+| MN1 and MN2, folding sinks, 280/4 um each | 35.2 and 33.1 | channel 28.6 and 26.6 | white drain current noise referred through M2's gm, in proportion to sqrt(gm of the sink) / gm of the pair; a lower sink gm (longer, or degenerated) lowers it. |
+| Rz, zp_network, MID to VZ | 106.1 | thermal | Rz's noise across Cz and Cf gives kT Cf^2 / (Cf + Cz) of charge at the input over all frequencies, about 131 e- at 27 C with Cf = 206 fF and Cz = 193 fF, of which the band holds 106 e-. With the zero-pole gain fixed at 2 (Cz = Cf) it goes as sqrt(Cf), so only a smaller Cf with a larger de-boost ratio lowers it. |
+| R1 and Rp, zp_network | 57.7 and 40.3 | thermal | the de-boost stage's input and feedback resistors, referred through the first stage's doubled gain. R1 C1 and Rp Cp are fixed by the pole and zero, so lower resistors need larger capacitors. |
+| deboost_ota | 70.6 | RS1 and RS2 29.1 and 28.4, M7 27.8, M3 and M4 24.6 and 22.9 | the source degeneration added for the slew rate costs about 40 e- of it; a smaller Miller capacitor would give the slew rate at a lower tail with less degeneration. |
+| csa_ota bias filter device (extracted x68, 2.1/0.3 um, VBN1D) | 28.9 | flicker 28.9 | flicker of a small pMOS on the sinks' bias filter; a larger device or more filtering lowers it. |
+| reset_switch, bias, test_array | 15.8, 11.7, 3.4 | | |
+
+At slow and 85 C, where the ENC row binds, the same run gives 236.9 e-. The stretch row asks for
+200 e- at typical, which needs about 124 e- taken out in power. The two largest terms, M2's gate
+shot noise and Rz, are set by the band edge with the gate current and by Cf. No device was changed
+for noise here.
+
 ## Real-number model
 
 model/dunlin_model.sv integrates the channel's node equations once a nanosecond: the first stage
@@ -498,15 +543,18 @@ power-down, so IN follows OUT through S1, and the holds follow their taps to VSS
 bias restarts through the injector, DET rises once MBD outruns MDS, and MTD discharges TM as at
 power-up. The same detector arms the bypass on every supply ramp, fast or slow.
 
-Figures, from `signoff sim signoff/dunlin.toml BENCH --corner C` with csa_ota, zp_network and
-reset_switch extracted and the other blocks schematic:
+Figures with csa_ota, zp_network and reset_switch extracted and the other blocks schematic. The
+first columns are `signoff sim signoff/dunlin.toml BENCH --corner C` on commit 6c04c1b, before the
+de-boost and overload changes were merged; the last are the CI run of commit 74927c6, on the
+merged channel.
 
-| figure | typical | slow | fast | bench |
-|---|---|---|---|---|
-| supply current with PD high, uA | 0.69 | 0.31 | 7.57 | powerdown |
-| IN with PD high, mV | 16.2 | 10.6 | 50.5 | powerdown |
-| wake-up after PD falls, us | 3.90 | 6.70 | 1.95 | powerdown |
-| start-up on a 100 us VDDA ramp, after the ramp, us | 0.45 | 0 | 7.63 | ramp |
+| figure | typical | slow | fast | CI run of 74927c6, typical / slow / fast | bench |
+|---|---|---|---|---|---|
+| supply current with PD high, uA | 0.69 | 0.31 | 7.57 | 0.70 / 0.31 / 7.61 | powerdown |
+| IN with PD high, mV | 16.2 | 10.6 | 50.5 | 14.5 / 10.0 / 50.3 | powerdown |
+| wake-up after PD falls, us | 3.90 | 6.70 | 1.95 | 4.80 / 7.98 / 2.49 | powerdown |
+| start-up on a 100 us VDDA ramp, after the ramp, us | 0.45 | 0 | 7.63 | 0 / 0 / 4.71 | ramp |
+| first two frames of the new sweep after PD, % FS | | | | 0.40 / 0.89 / 0.98 | pdsweep |
 
 The current at fast is leakage of the wide devices at 85 C. The row holds at typical only and the
 stretch row prints it at the other corners.
@@ -568,6 +616,8 @@ some cost in ENC and area. Neither was tried.
   themselves.
 - A vector made in one ngspice plot is not seen from the next analysis's plot; the gain bench names
   it by its plot (ac1.cf_ff).
+- A second checkout copied with rsync keeps the files' times, so `make sch` there can keep netlists
+  older than their schematics. Touch the schematics, or clone with git.
 
 ## Open findings
 

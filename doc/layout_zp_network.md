@@ -24,26 +24,29 @@ the script. Rp's string ends on the top side of the row, so OUT has a track ther
 
 ## Capacitor array
 
-The 144 units fill the 12 x 12 core, inside a ring of 52 dummies. The map is
-point-symmetric about the centre, so every capacitor has its centroid there.
+The 12 x 12 core holds the 112 capacitor units and 32 inner dummies, inside a ring of 52 dummies.
+C1 has 28 units since the second cut of the signal path, and the 32 places it gave up are dummies
+on VSSA in the middle of the three outer rows at each end. The map is point-symmetric about the
+centre, so every capacitor has its centroid there.
 
 ```
-1p1p1p1p1p11      row 11
-p1p1p1p1p1p1
-1p1p1p1p1p1p
-p1p1p1p1p1p1
-1p1p1p1p1pZZ
+1p1DDDDDDp1p      row 11
+p1pDDDDDD1pp
+p1ppDDDD1pp1
+1pp1pp1pp1pp
+pp1pppp1ppZZ
 FZFZFZFFZFZF
 FZFZFFZFZFZF
-ZZp1p1p1p1p1
-1p1p1p1p1p1p
-p1p1p1p1p1p1
-1p1p1p1p1p1p
-11p1p1p1p1p1      row 0
+ZZpp1pppp1pp
+pp1pp1pp1pp1
+1pp1DDDDpp1p
+pp1DDDDDDp1p
+p1pDDDDDD1p1      row 0
 ```
 
-F is Cf, Z Cz, 1 C1 and p Cp. Cf and Cz (top plate MID) are interleaved in rows 5 and 6
-and the ends of rows 4 and 7. C1 and Cp (top plate VG) form a checkerboard round them.
+F is Cf, Z Cz, 1 C1, p Cp and D an inner dummy. Cf and Cz (top plate MID) are interleaved in rows
+5 and 6 and the ends of rows 4 and 7. C1 and Cp (top plate VG) lie round them, and rows 3 and 8
+are whole, so that VG crosses from column 1 to column 10 there.
 
 - Top plates are joined by TopMetal1 strips along each run of one net in a row. TopMetal2 columns
   join the strips, MID over columns 0 and 11 and VG over columns 1 and 10.
