@@ -106,14 +106,19 @@ def response(session, stop, **params):
     return time, out - np.interp(time, idle_time, idle_out)
 
 
-def hit_response(session, code):
-    """OUT of the 40 fC hit less the idle OUT at one trim code, run once per code and session."""
+def hit_record(session, code):
+    """Time, OUT less the idle OUT, VZ and VG of the 40 fC hit at one trim code, run once per code and session."""
     if not hasattr(session, "hits"):
         session.hits = {}
     if code not in session.hits:
-        session.hits[code] = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
-        session.hit_nodes = {"code": code, "vz": session.vector("xdut.vz"), "vg": session.vector("xdut.xcore.vg")}
+        time, out = response(session, FINAL, code=code, q="40f", train=0, plates=0, frame="100u")
+        session.hits[code] = (time, out, session.vector("xdut.vz"), session.vector("xdut.xcore.vg"))
     return session.hits[code]
+
+
+def hit_response(session, code):
+    """OUT of the 40 fC hit less the idle OUT at one trim code."""
+    return hit_record(session, code)[:2]
 
 
 STEP_SPACING = 10e-9
@@ -122,11 +127,9 @@ STEP_SPAN = (BASELINE - 0.1e-6, FINAL)
 
 def write_step(session, code, path):
     """The 40 fC hit at one code as text: time, OUT less the idle run, and VZ and VG as simulated."""
-    if getattr(session, "hit_nodes", {}).get("code") != code:
-        session.hits.pop(code, None)
-    time, out = hit_response(session, code)
+    time, *values = hit_record(session, code)
     grid = np.arange(STEP_SPAN[0], STEP_SPAN[1] + STEP_SPACING / 2, STEP_SPACING)
-    columns = [grid, np.interp(grid, time, out)] + [np.interp(grid, time, session.hit_nodes[node]) for node in ("vz", "vg")]
+    columns = [grid] + [np.interp(grid, time, value) for value in values]
     np.savetxt(path, np.column_stack(columns), fmt="%.6e", header="time_s out_v vz_v vg_v", comments="")
 
 
