@@ -148,6 +148,20 @@ def overshoot_pct(time, out, baseline_time, start_time, final_time):
     return float(100.0 * max(0.0, np.max((out[window] - final) / step)))
 
 
+def _first_crossing(time, progress, fraction):
+    """Index of the first point at or past fraction, and the interpolated time of the crossing.
+
+    The time is None when the record starts there, since no earlier point brackets the crossing.
+    """
+    reached = np.nonzero(progress >= fraction)[0]
+    if not len(reached):
+        return None, None
+    k = reached[0]
+    if k == 0:
+        return 0, None
+    return k, float(np.interp(fraction, progress[k - 1:k + 1], time[k - 1:k + 1]))
+
+
 def rise_time(time, out, baseline_time, start_time, final_time, low=0.1, high=0.9):
     """Time from the low to the high fraction of a step, first crossings after start_time, in seconds.
 
@@ -166,11 +180,10 @@ def rise_time(time, out, baseline_time, start_time, final_time, low=0.1, high=0.
     progress = (out[window] - base) / step
     moments = []
     for fraction in (low, high):
-        reached = np.nonzero(progress >= fraction)[0]
-        if not len(reached) or reached[0] == 0:
+        _, moment = _first_crossing(time[window], progress, fraction)
+        if moment is None:
             raise MeasureError(f"the step does not rise through {fraction:.0%} inside the window")
-        k = reached[0]
-        moments.append(float(np.interp(fraction, progress[k - 1:k + 1], time[window][k - 1:k + 1])))
+        moments.append(moment)
     return moments[1] - moments[0]
 
 
@@ -209,14 +222,10 @@ def slew_rate(time, values, start_time, low=0.1, high=0.4):
     progress = (values[after] - begin) / travel
     moments = []
     for fraction in (low, high):
-        reached = np.nonzero(progress >= fraction)[0]
-        if not len(reached):
+        k, moment = _first_crossing(time[after], progress, fraction)
+        if k is None:
             raise MeasureError(f"the output never travels {fraction:.0%} of its step")
-        k = reached[0]
-        if k == 0:
-            moments.append(float(time[after][0]))
-            continue
-        moments.append(float(np.interp(fraction, progress[k - 1:k + 1], time[after][k - 1:k + 1])))
+        moments.append(float(time[after][0]) if moment is None else moment)
     if moments[1] <= moments[0]:
         raise MeasureError("the step jumps past both fractions at once")
     return float(abs(travel) * (high - low) / (moments[1] - moments[0]))
