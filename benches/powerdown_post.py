@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import measure  # noqa: E402
 from dunlin.channel import report  # noqa: E402
-from startup_post import LIVE_UA  # noqa: E402
+from startup_post import live_working  # noqa: E402
 
 PD_OFF = 22e-6
 # The current in power-down is read over the last 10 us before PD falls
@@ -18,10 +18,7 @@ WINDOW = 10e-6
 
 
 def main(folder):
-    working = float(np.loadtxt(folder / "powerdown_op.txt", skiprows=1, ndmin=2)[0, -1])
-    report(working_ua=working)
-    if working < LIVE_UA:
-        sys.exit(f"the operating point draws {working:.3g} uA, so it is not the live state")
+    working = live_working(folder, "powerdown")
     rows = np.loadtxt(folder / "powerdown_tran.txt", skiprows=1, ndmin=2)
     time, current = rows[:, 0], rows[:, 1]
     if time[-1] <= PD_OFF:

@@ -19,11 +19,17 @@ LIVE_UA = 100.0
 RAMP = 100e-6
 
 
-def main(folder, name="startup", ramp=0.0):
+def live_working(folder, name):
+    """Working current of a deck's operating point (NAME_op.txt), reported; a run that is not live stops here."""
     working = float(np.loadtxt(folder / f"{name}_op.txt", skiprows=1, ndmin=2)[0, -1])
     report(working_ua=working)
     if working < LIVE_UA:
         sys.exit(f"the operating point draws {working:.3g} uA, so it is not the live state")
+    return working
+
+
+def main(folder, name="startup", ramp=0.0):
+    working = live_working(folder, name)
     rows = np.loadtxt(folder / f"{name}_tran.txt", skiprows=1, ndmin=2)
     time, current = rows[:, 0], rows[:, 1]
     if time[-1] <= ramp:
