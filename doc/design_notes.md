@@ -677,3 +677,11 @@ either handled as said or still open.
   135 e- from reset_switch, whose largest device share at typical and 85 C is the IN half of S1.
   This was not analysed further.
 - Two `signoff sim` runs of one bench started together share an output folder; one needs --out.
+- `signoff sim` judges a row at the corner it is asked for even when the row names fewer corners:
+  pd_current read "missed" at fast and function_typical "missed" at fast in such runs, although
+  neither row applies there. `signoff run` judges each row at its own corners only.
+- **The trim bench lost its rows in the first CI run after the merges.** The slew run, which the
+  large-signal work added, instantiates the bias block with its old pins, and the power-down work
+  had given the block a PD pin, so ngspice stopped with "too few parameters for subcircuit bias"
+  and inl, settle, overshoot and slew_margin had no value (CI run of commit 4d76504). Fix: the slew
+  run ties PD to VSSA (commit 74927c6); the next CI run measured all four at every corner.

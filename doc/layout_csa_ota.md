@@ -51,16 +51,17 @@ The estimated wire loads CW1..CW15 were removed from xschem/csa_ota.sch. No othe
 
 ## Results
 
-From `signoff run signoff/csa_ota.toml`, which ended with `SIGNOFF PASS csa_ota: 5 passed; not
-applicable: lef, rebuilt, goals, faults`:
+From `signoff run signoff/csa_ota.toml` in the CI run of commit b9b6cac (csa_ota extracted, the
+other blocks schematic), which ended with `SIGNOFF PASS csa_ota: 5 passed; not applicable: lef,
+rebuilt, goals, faults`:
 
 | Figure | Value |
 |---|---|
 | csa_ota.area_um2 | 24628 |
 | csa_ota.wiring_fF | 1949 |
-| pm_csa, typical | 73.2 deg |
-| pm_csa, slow | 77.3 deg |
-| pm_csa, fast | 69.3 deg |
+| pm_csa, typical | 73.5 deg |
+| pm_csa, slow | 77.7 deg |
+| pm_csa, fast | 69.6 deg |
 
 DRC and LVS pass. The schematic gave 76.7 deg at typical (`signoff sim signoff/dunlin.toml stability
 --corner typical`). Mismatch was not simulated, and the antenna and density rules were not run.
