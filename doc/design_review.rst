@@ -88,8 +88,10 @@ and no limit was eased. Where a case was met again in simulation, the table says
        cold.
      - medium
      - TESTL = 0.30 V and TESTH = 0.70 V (each within 50 mV) in the port table, used by every
-       bench. The plate inverters run from these rails.
-     - test and frames benches at every corner.
+       bench. TESTH - TESTL must not exceed 0.40 V, so that code 7 stays within full scale; a wider
+       step fails the test-mode gain at the fast corner. The plate inverters run from these rails.
+     - test and frames benches at every corner, at 0.70 and 0.30 V only; no bench drives a wider
+       step.
    * - Start-up at the slow corner took 19.8 us against 20 us, a 1 % margin that layout would eat.
      - medium
      - csa_ota's bias filters are six times smaller in capacitance and four times shorter in
@@ -102,6 +104,11 @@ and no limit was eased. Where a case was met again in simulation, the table says
      - The frames bench starts from power-up with no operating point, with reset requested for the
        first 10.6 us; the sweep starts at 10.7 us.
      - frames bench at every corner, whose logs carry no convergence note.
+   * - A sweep opened in bias start-up misreads its first frame: the 20 us hold follows only a
+       PD fall after RST_N release.
+     - medium
+     - Release RST_N four cycles before PD falls, or keep TEST_EN low 20 us after power-up.
+     - no bench.
    * - The bias current spans 2.6 to 10.2 uA over the corners, while csa_ota was proven from 3.5
        to 7 uA.
      - medium

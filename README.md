@@ -144,13 +144,18 @@ minutes.
 | TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
 | PD | digital in, VDDA domain | power-down, high is off: the bias block and every branch it feeds stop, and csa_ota's filter bypass is armed again |
 
-TESTH and TESTL must stay driven in normal mode too, because they supply the plate drivers. The
-sequencer dunlin_seq (rtl/dunlin_seq.sv) takes CLK (10 MHz), RST_N, TEST_EN, RST_IN and PD, and
+TESTH and TESTL must stay driven in normal mode too, because they supply the plate drivers.
+TESTH - TESTL must not exceed 0.40 V, so that code 7 stays within full scale; a wider step fails
+the test-mode gain at the fast corner.
+
+The sequencer dunlin_seq (rtl/dunlin_seq.sv) takes CLK (10 MHz), RST_N, TEST_EN, RST_IN and PD, and
 drives RST, PLATE, SAMPLE and BUSY. In test mode each frame has reset in cycles 0 to 9, a baseline
 SAMPLE at 25, injection at 30 and the signal SAMPLE at 50. While PD is high, and for 201 to 202
-cycles after it falls, RST is high and PLATE, SAMPLE and BUSY are low; a sweep that PD interrupts
-is abandoned, and a TEST_EN still high then opens a new one. PD must stay high for at least two
-clock cycles.
+cycles after it falls, RST is high and PLATE, SAMPLE and BUSY are low; a sweep that PD interrupts is
+abandoned, and a TEST_EN still high then opens a new one. PD must stay high for at least two clock
+cycles. After power-up, release RST_N at least four clock cycles before PD falls, so that the 20 us
+hold covers the bias start-up, or keep TEST_EN low until 20 us after the supplies are up. A sweep
+opened during start-up reads its first frame wrong.
 
 ## Using it
 

@@ -30,7 +30,7 @@ Every figure below names its run and its view:
 | VDDA, VSSA | supply | analog, 1.08 to 1.32 V |
 | TRIM[2:0] | digital in | static Rz trim code, 4 nominal |
 | PD | digital in | power-down, VDDA domain, high is off; the same control drives the sequencer's PD |
-| TESTH, TESTL | analog in | test levels from the tester, 0.70 and 0.30 V, driven in normal mode too |
+| TESTH, TESTL | analog in | test levels from the tester, 0.70 and 0.30 V, each within 50 mV, driven in normal mode too; TESTH - TESTL must not exceed 0.40 V, so that code 7 stays within full scale, and a wider step fails the test-mode gain at the fast corner |
 | VDDD, VSSD | supply | sequencer, 1.08 to 1.32 V |
 | CLK | digital in | 10 MHz |
 | RST_N | digital in | asynchronous logic reset, active low |
@@ -48,7 +48,9 @@ carries 2^k units of Cu = Cf/14, so code 7 puts 40 fC on IN and the ideal step i
 PD stops the channel and holds the sequencer. While PD is high, and for 201 to 202 clock cycles
 (20 us) after it falls, RST is high and PLATE, SAMPLE and BUSY are low, so that no frame samples a
 bias that has not returned. A sweep that PD interrupts is abandoned, and if TEST_EN is still high a
-new sweep starts at code 0 once the hold ends.
+new sweep starts at code 0 once the hold ends. After power-up, release RST_N at least four clock
+cycles before PD falls, so that the 20 us hold covers the bias start-up, or keep TEST_EN low until
+20 us after the supplies are up. A sweep opened during start-up reads its first frame wrong.
 
 ## Operating conditions
 
