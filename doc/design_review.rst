@@ -105,7 +105,7 @@ and no limit was eased. Where a case was met again in simulation, the table says
        first 10.6 us; the sweep starts at 10.7 us.
      - frames bench at every corner, whose logs carry no convergence note.
    * - A sweep opened in bias start-up misreads its first frame: the 20 us hold follows only a
-       PD fall after RST_N release.
+       PD fall the released logic sees.
      - medium
      - Release RST_N four cycles before PD falls, or keep TEST_EN low 20 us after power-up.
      - no bench.
